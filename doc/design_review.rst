@@ -1,0 +1,128 @@
+Design review findings
+======================
+
+The slice plan was reviewed before any design work for ordinary operation, limits and mode changes, and budgets. A second review of the plan followed, also by reading alone. This table holds every finding, the change made for it, and the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that keeps it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - R1
+     - A carrier read from a point file with linear interpolation keeps about 0.74 of the carrier's mean square at 0.5 ns spacing, and at the default reltol the solver aliases even an analytic carrier, so the 50 mV shift reads 0.5 to 2 times its value.
+     - high
+     - The carrier is an analytic sine gated by a PWL envelope, with reltol of 2e-4 or less and a maximum step below one carrier period.
+     - Not built yet (project:bench:detector, project:proof:carrier_accuracy).
+   * - R2
+     - 93 pattern runs at 433 MHz take 50 to 65 minutes on eight cores, and a shift read at one instant of DET is off by 8 to 15 % because of the carrier ripple.
+     - high
+     - The pattern bench runs on a 43.3 MHz carrier, every DET or REF figure averages whole carrier cycles, and the carrier_scaling row holds the scaled shift within 3 % of the 433 MHz shift.
+     - Not built yet (wurx_slice:spec:carrier_scaling, project:proof:check_carrier).
+   * - R3
+     - With good margins all 40 yield samples print decoded = 1, and signoff refuses a sampled row whose samples all print the same.
+     - high
+     - The pattern bench prints margin_one_mv and margin_zero_mv beside decoded.
+     - Not built yet (wurx_slice:spec:pattern_yield).
+   * - R4
+     - The lvt models are binned in W, so a ratio drawn as a width ratio is off by 20 to 50 % and a gm/ID table at one width mispredicts the others.
+     - high
+     - Every ratio is a count of identical unit devices. In wurx_comparator the bias diode is 4 pfet units, the tail 16 and the second stage 1, and the hysteresis current comes from one nfet unit mirrored off a diode of 6 such units. The gm/ID tables carry a W-per-finger axis.
+     - The comparator schematic and layout (LVS in signoff). The tables are not built yet (project:tool:gmid).
+   * - R5
+     - Off pfet_01v8_lvt devices at ff or fs, 85 C and 1.3 V leak 0.3 to 0.6 uA per um at L = 0.35 um, so about 1.8 um of such devices fails the 1.5 uA row.
+     - high
+     - Every pfet that is off at rest has L of at least 1 um. In wurx_comparator these are the output inverter pfet (L = 1.2 um) and, while OUT is high, the first inverter pfet (L = 1.2 um). The hysteresis switches are nfets whose source sits near 0.35 V, so the off one has a negative gate-source voltage.
+     - Not built yet for the slice (wurx_slice:spec:supply_current).
+   * - R6
+     - With VB from two diodes DET sits at 0.40 to 0.45 V at ss, -40 C and 1.0 V, and the comparator's PMOS tail is starved.
+     - high
+     - The pair has its body at its source in its own n-well, and its fingers are W = 10 um, L = 6 um, which leaves 131 mV across the tail at ss_cold with the inputs at 0.3 V in the operating point of test_tail_keeps_five_thermal_voltages_at_the_top_of_the_input_range (schematic). The comparator bench places its inputs at 0.3 V, the top of the DET range.
+     - comparator_delay and comparator_offset rows in signoff. The bench that takes its bias and common mode from the slice is not built yet (project:bench:comparator_bias).
+   * - R7
+     - The worst corner is near 0.5 uA, so doubling the reference's output mirror cannot fail the 1.5 uA row.
+     - medium
+     - The design is never made to draw more current. The mirror_doubled entry that names spec:supply_current will stay listed as a miss, and a second entry runs the branch-current proof.
+     - Not built yet (project:fault:mirror_doubled, project:fault:mirror_doubled_branch).
+   * - R8
+     - The rms of DET over 200 us scatters by 12.7 %, so a 15 % check fails about a quarter of runs.
+     - medium
+     - The noise check compares the Welch density with .noise across the band, or the rms over at least 5 ms.
+     - Not built yet (project:proof:noise_sizing).
+   * - R9
+     - The xhigh_po resistor falls by about 13 % at 85 C on top of its low corner, so the reference current rises 1.6 times from tt to ff_hot.
+     - medium
+     - The current budget uses 1.6 times plus leakage and the mirrors' drain voltages.
+     - Not built yet (wurx_slice:spec:supply_current, project:proof:predictions).
+   * - R10
+     - MD's gate sits behind megohms and MR's gate on VB directly, so a 1.3 to 1.0 V step moves DET minus REF by 10.5 mV toward a '1'.
+     - medium
+     - MR's gate is fed through a resistor and capacitor matched to MD's, and VB is fed by long pfets.
+     - Not built yet (wurx_slice:spec:line_step).
+   * - R11
+     - sky130-hdl21 appears to write the default length for res_xhigh_po_0p35, a scaled exploration point can fall below the smallest model, and the balanced margins are 7.8 to 8.8 mV before half the hysteresis.
+     - low
+     - The cross-path netlist test compares resistor lengths and multipliers, sizes are clamped and recorded as clamped, and the margin budget uses the lower figures.
+     - Not built yet (project:tool:generators, project:tool:sizer, wurx_slice:spec:pattern_yield).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - S1
+     - After a 0.5 V peak carrier at ss, -40 C, DET sits about 385 mV high and only IDET (about 15 nA into 2 pF) discharges it, so DET needs about 50 us to return to REF and the middle of the next '0' reads as '1'.
+     - high
+     - The detector must bound DET's rise or discharge it faster when DET is far above REF, and the specification's largest RFIN level must be stated. The pattern bench must run at that level at ss_cold.
+     - Not built yet (project:case:strong_carrier).
+   * - S2
+     - The delay bench timed only one edge, so a slow release could pass the 20 us row.
+     - medium
+     - The comparator bench steps 10 mV beyond the upper trip point from the settled low state and 10 mV beyond the lower trip point from the settled high state, prints delay_rise_us and delay_fall_us, and prints the larger as delay_us. A missing edge voids the run.
+     - comparator_delay row in signoff, and tests/test_comparator_bench.py, which holds the bench to a behavioural stand-in with a slower fall and with a slower rise.
+   * - S3
+     - During a 1 us ramp the pfet gate line draws about 20 nA of charging current, so started can read 1 before the core has settled, and a start-up branch that switches off and never re-arms leaves the core dead.
+     - medium
+     - started must be 1 only if the current averaged over a window ending 1 ms after the ramp stays above half its operating value, and the bench must show that the operating point is not the zero-current state.
+     - Not built yet (project:case:startup_settled).
+
+Findings of the comparator work
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - C1
+     - ngspice's DC sweep through the hysteresis window jumps between the stable and the unstable equilibrium of the comparator, so a .dc sweep up and down gave trip points at the wrong fold or in the middle branch.
+     - medium
+     - The trip points come from a stepped sweep run as a transient, with levels held until the output has settled, and from a separate slow ramp. Both start outside the window, where the state is unique.
+     - test_offset_by_stepped_sweep_and_by_ramp_agree, five mismatch samples at tt.
+   * - C2
+     - A hysteresis current made by 16 series pfet units on the common bias gate latched into a second, nearly dead state, because the lower devices of the stack had their sources near the output node and were off.
+     - medium
+     - The hysteresis current comes from one nfet unit mirrored off a diode of six identical units, and is sunk through nfet switches.
+     - The same test. With the stack, a signoff sim of the comparator bench at tt and 1.0 V had shown stepped and ramp offsets up to 0.56 mV apart in 40 mismatch samples.
+   * - C3
+     - The trapezoidal method rang on OUT with 1 pF, and a ringing edge was read as a fall right after a rise.
+     - low
+     - The comparator bench runs with method=gear.
+     - comparator_offset row in signoff, which ran all 80 samples to a value once the change was made.

@@ -1,0 +1,20 @@
+wurx_comparator operating point of the input pair at zero differential input
+.param vdd=1.2 vcm=0.3 ibias=25n
+
+VDD vdd 0 {vdd}
+IBIAS ibias 0 {ibias}
+VINP inp 0 {vcm}
+VINN inn 0 {vcm}
+XDUT vdd 0 inp inn ibias out wurx_comparator
+CLOAD out 0 1p
+
+.control
+op
+let pair_id_na = 1e9*abs(@m.xdut.xinp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let pair_gm_us = 1e6*@m.xdut.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let pair_gm_id = pair_gm_us/pair_id_na*1000
+let tail_mv = 1000*(v(vdd) - v(xdut.tail))
+let hysteresis_na = 1e9*abs(@m.xdut.xhout.msky130_fd_pr__nfet_01v8_lvt[id])
+print pair_id_na pair_gm_us pair_gm_id tail_mv hysteresis_na
+.endc
+.end

@@ -1,0 +1,105 @@
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from wurx import measure, spice
+
+ROOT = spice.ROOT
+DECK = ROOT / "benches" / "comparator.sp"
+STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
+FIGURES = ["trip_up_mv", "trip_down_mv", "offset_mv", "hysteresis_mv", "offset_ramp_mv", "hysteresis_ramp_mv",
+           "delay_rise_us", "delay_fall_us", "delay_us"]
+
+
+def standin(folder, **settings):
+    params = {f"standin_{name}": value for name, value in settings.items()}
+    return spice.run_deck(DECK, spice.corner("tt"), folder, [STANDIN], params)
+
+
+CASES = {
+    "slow_fall": dict(up="1.23m", down="-0.61m", rise="3u", fall="7u"),
+    "slow_rise": dict(up="1.23m", down="-0.61m", rise="9u", fall="2u"),
+    "shifted": dict(up="-33.1m", down="-35.7m", rise="4u", fall="4u"),
+}
+
+
+@pytest.fixture(scope="module")
+def standin_runs():
+    folder = ROOT / "build" / "tests" / "standin"
+    with ThreadPoolExecutor(3) as pool:
+        futures = {name: pool.submit(standin, folder / name, **case) for name, case in CASES.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def number(text):
+    return float(text.replace("m", "e-3").replace("u", "e-6"))
+
+
+@pytest.mark.parametrize("name", CASES)
+def test_trip_points_of_the_standin(standin_runs, name):
+    case, values = CASES[name], standin_runs[name]
+    up, down = 1000 * number(case["up"]), 1000 * number(case["down"])
+    assert values["trip_up_mv"] == pytest.approx(up, abs=0.03)
+    assert values["trip_down_mv"] == pytest.approx(down, abs=0.03)
+    assert values["offset_mv"] == pytest.approx((up + down) / 2, abs=0.03)
+    assert values["hysteresis_mv"] == pytest.approx(up - down, abs=0.05)
+    assert values["offset_ramp_mv"] == pytest.approx((up + down) / 2, abs=0.03)
+    assert values["hysteresis_ramp_mv"] == pytest.approx(up - down, abs=0.05)
+
+
+@pytest.mark.parametrize("name", CASES)
+def test_delays_of_the_standin(standin_runs, name):
+    case, values = CASES[name], standin_runs[name]
+    rise, fall = 1e6 * number(case["rise"]), 1e6 * number(case["fall"])
+    assert values["delay_rise_us"] == pytest.approx(rise, rel=0.01)
+    assert values["delay_fall_us"] == pytest.approx(fall, rel=0.01)
+    assert values["delay_us"] == pytest.approx(max(rise, fall), rel=0.01)
+
+
+def test_fall_just_inside_the_step_window(run_folder):
+    values = standin(run_folder, fall="95u")
+    assert values["delay_us"] == pytest.approx(95, rel=0.01)
+
+
+@pytest.mark.parametrize("settings", [dict(fall="105u"), dict(rise="105u")], ids=["fall", "rise"])
+def test_edge_past_the_step_window_fails(run_folder, settings):
+    with pytest.raises(measure.MeasureError):
+        standin(run_folder, **settings)
+
+
+def test_trip_outside_the_sweep_fails(run_folder):
+    with pytest.raises(measure.MeasureError):
+        standin(run_folder, up="61m", down="59m")
+
+
+def test_missing_cell_fails(run_folder):
+    with pytest.raises((measure.MeasureError, spice.SimulationError)):
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [run_folder / "absent.spice"])
+
+
+def test_garbled_cell_fails(run_folder):
+    garbled = run_folder / "garbled.spice"
+    garbled.write_text(".subckt wurx_comparator VDD VSS INP INN IBIAS OUT\nXBROKEN a b sky130_fd_pr__nfet_01v8_lvt\n")
+    with pytest.raises((measure.MeasureError, spice.SimulationError)):
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [garbled])
+
+
+def test_missing_deck_fails(run_folder):
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck(run_folder / "absent.sp", spice.corner("tt"), run_folder, [STANDIN])
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(spice.SimulationError, match="no corner"):
+        spice.corner("nokit")
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.header(spice.corner("tt"), kit="nokit")
+
+
+def test_passive_corner_is_swapped_in():
+    cold = "\n".join(spice.model_lines(spice.corner("ss_cold")))
+    assert "res_high" in cold and "cap_high" in cold and "res_nom" not in cold
+    assert "parameters_fet_ss" in cold
