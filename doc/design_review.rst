@@ -33,18 +33,18 @@ First review
    * - R4
      - The lvt models are binned in W, so a ratio drawn as a width ratio is off by 20 to 50 % and a gm/ID table at one width mispredicts the others.
      - high
-     - Every ratio is a count of identical unit devices. In wurx_comparator the bias diode is 4 pfet units, the tail 16 and the second stage 1, and the hysteresis current comes from one nfet unit mirrored off a diode of 6 such units. The gm/ID tables carry a W-per-finger axis.
+     - Every ratio is a count of identical unit devices. In wurx_comparator the bias diode is 8 pfet units, the tail 32 and the second stage 1, the second stage is 2 units, and each hysteresis sink is one nfet unit mirrored off a diode of 3 such units. The gm/ID tables carry a W-per-finger axis.
      - The comparator schematic and layout (LVS in signoff). The tables are not built yet (project:tool:gmid).
    * - R5
      - Off pfet_01v8_lvt devices at ff or fs, 85 C and 1.3 V leak 0.3 to 0.6 uA per um at L = 0.35 um, so about 1.8 um of such devices fails the 1.5 uA row.
      - high
-     - Every pfet that is off at rest has L of at least 1 um. In wurx_comparator these are the output inverter pfet (L = 1.2 um) and, while OUT is high, the first inverter pfet (L = 1.2 um). The hysteresis switches are nfets whose source sits near 0.35 V, so the off one has a negative gate-source voltage.
+     - Every pfet that is off at rest has L of at least 1 um. In wurx_comparator these are the output inverter pfet (L = 1.2 um) and, while OUT is high, the first inverter pfet (L = 1.2 um). The hysteresis switches are nfets.
      - Not built yet for the slice (wurx_slice:spec:supply_current).
    * - R6
      - With VB from two diodes DET sits at 0.40 to 0.45 V at ss, -40 C and 1.0 V, and the comparator's PMOS tail is starved.
      - high
-     - The pair has its body at its source in its own n-well, and its fingers are W = 10 um, L = 6 um, which leaves 131 mV across the tail at ss_cold with the inputs at 0.3 V in the operating point of test_tail_keeps_five_thermal_voltages_at_the_top_of_the_input_range (schematic). The comparator bench places its inputs at 0.3 V, the top of the DET range.
-     - comparator_delay and comparator_offset rows in signoff. The bench that takes its bias and common mode from the slice is not built yet (project:bench:comparator_bias).
+     - The pair's fingers are W = 12 um, L = 5 um, which leaves 120 mV across the tail at ss_cold with the inputs at 0.3 V, and its body is on VDD (see C4). The comparator bench places its inputs at 0.3 V, the top of the DET range.
+     - test_tail_keeps_five_thermal_voltages_at_the_top_of_the_input_range (schematic, ss_cold, ss_1v0, sf, fs), and the comparator_delay and comparator_offset rows in signoff. The bench that takes its bias and common mode from the slice is not built yet (project:bench:comparator_bias).
    * - R7
      - The worst corner is near 0.5 uA, so doubling the reference's output mirror cannot fail the 1.5 uA row.
      - medium
@@ -119,10 +119,25 @@ Findings of the comparator work
    * - C2
      - A hysteresis current made by 16 series pfet units on the common bias gate latched into a second, nearly dead state, because the lower devices of the stack had their sources near the output node and were off.
      - medium
-     - The hysteresis current comes from one nfet unit mirrored off a diode of six identical units, and is sunk through nfet switches.
-     - The same test. With the stack, a signoff sim of the comparator bench at tt and 1.0 V had shown stepped and ramp offsets up to 0.56 mV apart in 40 mismatch samples.
+     - Each hysteresis sink is one nfet unit mirrored off a diode of identical units, switched by an nfet.
+     - test_offset_by_stepped_sweep_and_by_ramp_agree. With the stack, a signoff sim of the comparator bench at tt and 1.0 V had shown stepped and ramp offsets up to 0.56 mV apart in 40 mismatch samples.
    * - C3
      - The trapezoidal method rang on OUT with 1 pF, and a ringing edge was read as a fall right after a rise.
      - low
      - The comparator bench runs with method=gear.
      - comparator_offset row in signoff, which ran all 80 samples to a value once the change was made.
+   * - C4
+     - With the pair's body at its source and the inputs at 0.15 V, the pair's source-drain voltage was 11 mV at fs and 21 mV at ff_hot, so the pair sat in triode and the schematic's offset moved to 9.4 mV and 7.2 mV.
+     - high
+     - The pair's body is on VDD. The body effect raises the source-gate voltage most where the tail node is low, at the fast corners, and the load fingers are wide (W = 3.75 um, L = 3.5 um) so the diode node sits low. The pair then keeps 161 mV at fs and 274 mV at ff_hot with the inputs at 0.15 V.
+     - test_pair_stays_saturated_at_the_bottom_of_the_input_range and test_bench_at_the_bottom_of_the_input_range (schematic).
+   * - C5
+     - With one sink node shared by both hysteresis switches, both switches conducted while OUT crossed mid-rail, joined X to A, and held the comparator in a stable middle state with OUT near 0.4 V at ff_hot with the inputs at 0.15 V. It was seen in a trial with load fingers of W = 15 um, L = 1 um.
+     - high
+     - Each side has its own sink, so no path joins A to X.
+     - test_bench_at_the_bottom_of_the_input_range at ff_hot (schematic).
+   * - C6
+     - With the second-stage nfet drawn as one load finger and fed by one unit of 3.125 nA, the extracted cell's rising edge took 16.5 us at ss_cold, because its gate loaded X and its unit charged Y slowly through the wiring. With the reference's current at ss_cold, about 60 % of its typical value, the edge would pass 20 us.
+     - high
+     - The second stage is 2 units into a short nfet (W = 4.8 um, L = 1.2 um), whose width puts its balance close to the load's diode voltage, and the second stage and the inverters are placed between the load and the pmos rows, so Y stays short. The extracted rising edge is then 10.4 us at sf and 15.6 us at ss_cold with a 15 nA bias (wurx sim on the extracted netlist).
+     - comparator_delay_rise row in signoff. The bias from wurx_reference is not built yet (project:bench:comparator_bias).

@@ -1,16 +1,17 @@
 # device kinds: type, width, length (um)
 set kinds {
-    pair            {pfet 10  6}
+    pair            {pfet 12  5}
     mirror          {pfet 2   6}
     pullup          {pfet 1   1.2}
-    load            {nfet 1.2 12.5}
+    load            {nfet 3.75 3.5}
+    gain            {nfet 4.8 1.2}
     hysteresis      {nfet 1.5 5}
     switch          {nfet 0.5 0.5}
     first_pulldown  {nfet 0.5 0.5}
     second_pulldown {nfet 1   0.5}
 }
 
-# input pair fingers: A on INN, B on INP, D a dummy on TAIL
+# input pair fingers: A on INN, B on INP, D a dummy on TAIL; the well is on VDD
 set pair_roles {
     A {pair A INN TAIL}
     B {pair X INP TAIL}
@@ -25,31 +26,39 @@ set mirror_roles {
     H {mirror HB IBIAS VDD}
 }
 
+# nmos mirror load fingers: A the diode, B on X, D a dummy on VSS
+set load_roles {
+    A {load A A VSS}
+    B {load X A VSS}
+    D {load VSS VSS VSS}
+}
+
 # groups of fingers: orient 0 stands the gate upright, 90 lays it on its side
 set groups [dict create \
-    mirror_bottom [dict create orient 90 pattern TTTTBSBTTTT roles $mirror_roles] \
-    mirror_top [dict create orient 90 pattern TTTTBHBTTTT roles $mirror_roles] \
+    mirror_1 [dict create orient 90 pattern TTTTTSSHTTTTTT roles $mirror_roles] \
+    mirror_2 [dict create orient 90 pattern TTTTTBBBBTTTTTT roles $mirror_roles] \
+    mirror_3 [dict create orient 90 pattern TTTTTBBBBTTTTT roles $mirror_roles] \
     pullup [dict create orient 90 pattern PQ roles {
         P {pullup Z Y VDD}
         Q {pullup OUT Z VDD}
     }] \
     pair_top [dict create orient 0 pattern DABBAD roles $pair_roles] \
     pair_bottom [dict create orient 0 pattern DBAABD roles $pair_roles] \
-    load [dict create orient 90 pattern DABBAABBAABBAABBAD roles {
-        A {load A A VSS}
-        B {load X A VSS}
-        D {load VSS VSS VSS}
-    }] \
+    load_1 [dict create orient 0 pattern DABBAABBAD roles $load_roles] \
+    load_2 [dict create orient 0 pattern DBAABBAABD roles $load_roles] \
+    load_3 [dict create orient 0 pattern DABBAABBAD roles $load_roles] \
+    load_4 [dict create orient 0 pattern DBAABBAABD roles $load_roles] \
     gain [dict create orient 90 pattern G roles {
-        G {load Y X VSS}
+        G {gain Y X VSS}
     }] \
-    hysteresis [dict create orient 90 pattern HHHOHHH roles {
+    hysteresis [dict create orient 90 pattern HHOPH roles {
         H {hysteresis HB HB VSS}
-        O {hysteresis H HB VSS}
+        O {hysteresis HA HB VSS}
+        P {hysteresis HX HB VSS}
     }] \
     switch [dict create orient 90 pattern AX roles {
-        A {switch A Z H}
-        X {switch X OUT H}
+        A {switch A Z HA}
+        X {switch X OUT HX}
     }] \
     pulldown [dict create orient 90 pattern PQ roles {
         P {first_pulldown Z Y VSS}
@@ -59,12 +68,28 @@ set groups [dict create \
 
 # floor lines, bottom to top
 set lines {
-    hysteresis  {hysteresis switch pulldown}
-    load        {load gain}
     pair_bottom {pair_bottom}
     pair_top    {pair_top}
-    mirror_bottom {mirror_bottom pullup}
-    mirror_top    {mirror_top}
+    load_1      {load_1}
+    load_2      {load_2}
+    load_3      {load_3}
+    load_4      {load_4}
+    hysteresis  {hysteresis switch pulldown gain}
+    mirror_1    {mirror_1 pullup}
+    mirror_2    {mirror_2}
+    mirror_3    {mirror_3}
+}
+
+# stacks of lines that share their tap type and net, bottom to top.  Lines inside a
+# stack share channels and only the ends have tap rails, except in a ring or a
+# railed stack, where a rail above every line keeps each diffusion within 15 um
+# of a tap.  The
+# second stage and the output inverters sit between the load and the pmos units,
+# which keeps Y short.
+set stacks {
+    {n VDD {pair_bottom pair_top} ring}
+    {p VSS {load_1 load_2 load_3 load_4 hysteresis} railed}
+    {n VDD {mirror_1 mirror_2 mirror_3} well}
 }
 
 set ports {VDD VSS INP INN IBIAS OUT}
@@ -137,42 +162,58 @@ proc left {line} {
     return [expr {($widest - [span $line]) / 2.0}]
 }
 
-# nmos rows
+# rows
+set bands {}
 set y 0
-set hysteresis [wurx::band [left hysteresis] $y $gap $margin \
-    [entries hysteresis] {p VSS} {}]
-set y [expr {[dict get $hysteresis top] + $band_space}]
-set load [wurx::band [left load] $y $gap $margin \
-    [entries load] {p VSS} {p VSS}]
-
-# input pair in its own well, ringed by taps on TAIL
-set y [expr {[dict get $load top] + $band_space + $well_margin}]
-set pair_bottom [wurx::band [left pair_bottom] $y $gap $ring_margin \
-    [entries pair_bottom] {n TAIL} {}]
-set pair_top [wurx::band [left pair_top] [dict get $pair_bottom top] $gap $ring_margin \
-    [entries pair_top] {} {n TAIL}]
-set ring_left [expr {[dict get $pair_bottom left] - $ring_margin}]
-set ring_right [expr {[dict get $pair_bottom right] + $ring_margin}]
-set ring_bottom [dict get $pair_bottom bottom]
-set ring_top [dict get $pair_top top]
-wurx::ring n $ring_left $ring_bottom $ring_right $ring_top
-wurx::rect nwell [expr {$ring_left - $well_margin}] [expr {$ring_bottom - $well_margin}] \
-    [expr {$ring_right + $well_margin}] [expr {$ring_top + $well_margin}]
-
-# pmos mirror in the VDD well, two rows
-set y [expr {$ring_top + 2 * $well_margin + $well_space}]
-set mirror_bottom [wurx::band [left mirror_bottom] $y $gap $margin \
-    [entries mirror_bottom] {n VDD} {}]
-set mirror_top [wurx::band [left mirror_top] [dict get $mirror_bottom top] $gap $margin \
-    [entries mirror_top] {} {n VDD}]
-set well_left [expr {min([dict get $mirror_bottom left], [dict get $mirror_top left]) - $margin - $well_margin}]
-set well_right [expr {max([dict get $mirror_bottom right], [dict get $mirror_top right]) + $margin + $well_margin}]
-wurx::rect nwell $well_left [expr {$y - $well_margin}] $well_right [expr {[dict get $mirror_top top] + $well_margin}]
+set previous ""
+foreach stack $stacks {
+    lassign $stack type net names kind
+    if {$kind eq "well" && $previous eq "ring"} {
+        set y [expr {$y + $well_margin + $well_space}]
+    } elseif {$kind in {ring well}} {
+        set y [expr {$y + $well_margin}]
+    }
+    set edge [expr {$kind eq "ring" ? $ring_margin : $margin}]
+    set first [lindex $names 0]
+    set last [lindex $names end]
+    set stacked {}
+    foreach name $names {
+        set below [expr {$name eq $first ? [list $type $net] : {}}]
+        set railed [expr {$kind in {ring railed} || ($name eq $last && $kind ne "open")}]
+        set above [expr {$railed ? [list $type $net] : {}}]
+        set band [wurx::band [left $name] $y $gap $edge [entries $name] $below $above]
+        lappend stacked $band
+        set y [dict get $band top]
+    }
+    set left [expr {min([dict get [lindex $stacked 0] left], [dict get [lindex $stacked end] left])}]
+    set right [expr {max([dict get [lindex $stacked 0] right], [dict get [lindex $stacked end] right])}]
+    foreach band $stacked {
+        set left [expr {min($left, [dict get $band left])}]
+        set right [expr {max($right, [dict get $band right])}]
+    }
+    set bottom [dict get [lindex $stacked 0] bottom]
+    if {$kind eq "ring"} {
+        set ring_left [expr {[dict get [lindex $stacked 0] left] - $ring_margin}]
+        set ring_right [expr {[dict get [lindex $stacked 0] right] + $ring_margin}]
+        wurx::ring n $ring_left $bottom $ring_right $y
+        wurx::rect nwell [expr {$ring_left - $well_margin}] [expr {$bottom - $well_margin}] \
+            [expr {$ring_right + $well_margin}] [expr {$y + $well_margin}]
+    } elseif {$kind eq "well"} {
+        wurx::rect nwell [expr {$left - $margin - $well_margin}] [expr {$bottom - $well_margin}] \
+            [expr {$right + $margin + $well_margin}] [expr {$y + $well_margin}]
+    }
+    if {$kind in {ring well}} {
+        set y [expr {$y + $well_margin}]
+    }
+    set y [expr {$y + $band_space}]
+    set bands [concat $bands $stacked]
+    set previous $kind
+}
 
 # spines over the common width of every row
 set low -1e9
 set high 1e9
-foreach band [list $hysteresis $load $pair_bottom $pair_top $mirror_bottom $mirror_top] {
+foreach band $bands {
     set low [expr {max($low, [dict get $band left])}]
     set high [expr {min($high, [dict get $band right])}]
 }

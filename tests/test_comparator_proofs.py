@@ -64,3 +64,17 @@ def test_hysteresis_against_hand_calculation(run_folder):
     expected = 2 * operating["hysteresis_na"] / side_gm_us
     assert measure.agree_fraction(bench["hysteresis_mv"], expected, 0.25), f"{bench['hysteresis_mv']:.3f} mV against {expected:.3f} mV"
     assert measure.agree_fraction(bench["hysteresis_ramp_mv"], expected, 0.25)
+
+
+@pytest.mark.parametrize("corner_name", ["fs", "ff_hot", "sf", "tt"])
+def test_pair_stays_saturated_at_the_bottom_of_the_input_range(run_folder, corner_name):
+    corner = spice.corner(corner_name)
+    operating = spice.run_deck(ROOT / "tests" / "cases" / "comparator_op.sp", corner, run_folder, [SCHEMATIC], {"vcm": 0.15})
+    assert operating["pair_vsd_mv"] >= 4000 * measure.thermal_voltage(corner.temp)
+
+
+@pytest.mark.parametrize("corner_name", ["fs", "ff_hot"])
+def test_bench_at_the_bottom_of_the_input_range(run_folder, corner_name):
+    values = spice.run_deck(DECK, spice.corner(corner_name), run_folder, [SCHEMATIC], {"vcm": 0.15})
+    assert abs(values["offset_mv"]) < 0.5
+    assert values["delay_us"] < 20

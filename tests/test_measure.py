@@ -43,6 +43,11 @@ def test_empty_log_fails():
         measure.figures("", ["offset_mv"])
 
 
+def test_log_without_figures_fails():
+    with pytest.raises(measure.MeasureError, match="no line"):
+        measure.figures("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+
+
 @pytest.mark.parametrize("first, second, tolerance, expected", [
     (0.20, 0.69, 0.5, True), (0.20, 0.71, 0.5, False), (0.71, 0.20, 0.5, False), (-0.3, 0.19, 0.5, True), (-0.3, 0.21, 0.5, False),
 ])

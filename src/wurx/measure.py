@@ -12,14 +12,13 @@ class MeasureError(ValueError):
 
 def figures(text, wanted=(), source="the log"):
     """{name: value} of every 'name = number' line. An error line, a garbled number or a missing name fails."""
-    found, seen_lines = {}, 0
+    found = {}
     for line in text.splitlines():
         if ERROR.search(line):
             raise MeasureError(f"{source}: {line.strip()}")
         match = FIGURE.match(line)
         if not match:
             continue
-        seen_lines += 1
         try:
             value = float(match[2])
         except ValueError:
@@ -27,6 +26,8 @@ def figures(text, wanted=(), source="the log"):
         if not math.isfinite(value):
             raise MeasureError(f"{source}: {match[1]} is {match[2]}")
         found[match[1].lower()] = value
+    if not found:
+        raise MeasureError(f"{source}: no line 'name = number' was printed")
     if missing := [name for name in wanted if name.lower() not in found]:
         raise MeasureError(f"{source}: no figure {', '.join(missing)}")
     return found

@@ -4,7 +4,7 @@ The project designs the detector-comparator slice of a 433 MHz OOK wake-up recei
 
 | Cell | Contents | State |
 |---|---|---|
-| `wurx_comparator` | Continuous-time comparator with hysteresis, PMOS input pair in its own n-well, NMOS mirror load, common-source second stage and two output inverters | schematic, layout and bench |
+| `wurx_comparator` | Continuous-time comparator with hysteresis, PMOS input pair, NMOS mirror load, common-source second stage and two output inverters | schematic, layout and bench |
 | `wurx_reference` | Beta-multiplier current reference with start-up and bias mirrors | not built yet |
 | `wurx_detector` | Self-mixing NMOS envelope detector and its replica in deep n-well | not built yet |
 | `wurx_slice` | The three cells placed and routed, with the top-level pins | not built yet |
@@ -22,7 +22,17 @@ Only `nfet_01v8_lvt` and `pfet_01v8_lvt` are used as transistors. Every ratio is
 | IBIAS | bias | 25 nA drawn out of the pin by the reference |
 | OUT | output | high while INP is above INN by more than half the hysteresis, rated load 1 pF |
 
-The bias diode of 4 units sets a unit current of 6.25 nA. The tail carries 16 units and the second stage 1 unit, and the hysteresis current, one sixth of a unit, is sunk from the side of the first stage that holds the present state. Every pfet that is off at rest has L of at least 1 um.
+The bias diode of 8 pfet units sets a unit current of 3.125 nA. The tail carries 32 units, the mirror load has 16 fingers a side, and the second stage is 2 units into a short nfet (W = 4.8 um, L = 1.2 um) whose small gate keeps the first-stage output fast. The hysteresis current, one third of a unit, is sunk from the side of the first stage that holds the present state, through a sink of its own on each side. The pair's body is on VDD, which keeps the pair out of triode with its inputs at 0.15 V at the fast corners while leaving at least 5 Ut across the tail with its inputs at 0.3 V at ss_cold, as the schematic tests in tests/test_comparator_proofs.py check.
+
+The figures below are those of the extracted cell in the signoff run of .ci/run on 2026-12-25, with the comparator bench's ideal 25 nA bias and the inputs around 0.3 V.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| comparator_offset | mean plus and minus 3 sigma within 6 mV | 3.71 mV | tt, 1.3 V, 40 samples |
+| comparator_delay | at most 20 us | 10.37 us (rising edge) | sf |
+| comparator_delay_fall | at most 20 us | 7.46 us | ss_cold |
+| hysteresis | printed | 2.10 to 2.15 mV | every corner |
+| wurx_comparator.area_um2 | | 5475 um2 | layout |
 
 ## Set-up and use
 
@@ -31,7 +41,7 @@ The machine must provide ngspice, Magic, netgen, KLayout, GNU make, patch and PD
     make          # venv, layout of every built cell into build/
     make test     # the same, then the pytest tests
 
-`make signoff` runs `signoff run signoff/wurx_slice.toml` on what was built. `.ci/run` does all three on a clean clone and prints signoff/pending.
+The sign-off run on what was built is part of .ci/run, which also prints signoff/pending.
 
 The Python dependencies (numpy, scipy, optuna, jinja2, spicelib and pytest) are installed from PyPI into .venv. Every one of them is served there, so none has a stand-in.
 
