@@ -185,22 +185,22 @@ foreach stack $stacks {
         lappend stacked $band
         set y [dict get $band top]
     }
-    set left [expr {min([dict get [lindex $stacked 0] left], [dict get [lindex $stacked end] left])}]
-    set right [expr {max([dict get [lindex $stacked 0] right], [dict get [lindex $stacked end] right])}]
+    set low 1e9
+    set high -1e9
     foreach band $stacked {
-        set left [expr {min($left, [dict get $band left])}]
-        set right [expr {max($right, [dict get $band right])}]
+        set low [expr {min($low, [dict get $band left])}]
+        set high [expr {max($high, [dict get $band right])}]
     }
     set bottom [dict get [lindex $stacked 0] bottom]
     if {$kind eq "ring"} {
-        set ring_left [expr {[dict get [lindex $stacked 0] left] - $ring_margin}]
-        set ring_right [expr {[dict get [lindex $stacked 0] right] + $ring_margin}]
+        set ring_left [expr {$low - $ring_margin}]
+        set ring_right [expr {$high + $ring_margin}]
         wurx::ring n $ring_left $bottom $ring_right $y
         wurx::rect nwell [expr {$ring_left - $well_margin}] [expr {$bottom - $well_margin}] \
             [expr {$ring_right + $well_margin}] [expr {$y + $well_margin}]
     } elseif {$kind eq "well"} {
-        wurx::rect nwell [expr {$left - $margin - $well_margin}] [expr {$bottom - $well_margin}] \
-            [expr {$right + $margin + $well_margin}] [expr {$y + $well_margin}]
+        wurx::rect nwell [expr {$low - $margin - $well_margin}] [expr {$bottom - $well_margin}] \
+            [expr {$high + $margin + $well_margin}] [expr {$y + $well_margin}]
     }
     if {$kind in {ring well}} {
         set y [expr {$y + $well_margin}]
