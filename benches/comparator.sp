@@ -31,6 +31,7 @@ CLOAD out 0 {cload}
 .control
 set noaskquit
 set overdrive = 10m
+set ramp_rate = 1
 
 * coarse sweep, 1 mV levels of 200 us, up and back down.
 * a crossing time is only known to within the largest step, so it is moved on by one step before
@@ -82,10 +83,11 @@ set trip_down = "$&trip"
 * slow triangular ramp, 1 mV per ms, 4 mV past each trip point
 let ramp_from = $trip_down/1000 - 4m
 let ramp_to = $trip_up/1000 + 4m
-let t_stop = 2*(ramp_to - ramp_from)
+let t_stop = 2*(ramp_to - ramp_from)/$ramp_rate
 alterparam mode = 1
 alterparam ramp_low = $&ramp_from
 alterparam ramp_high = $&ramp_to
+alterparam ramp_rate = $ramp_rate
 reset
 tran 2u $&t_stop 0 20u
 meas tran t_up when v(out)=v(half) rise=1

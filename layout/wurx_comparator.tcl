@@ -80,12 +80,11 @@ set lines {
     mirror_3    {mirror_3}
 }
 
-# stacks of lines that share their tap type and net, bottom to top.  Lines inside a
-# stack share channels and only the ends have tap rails, except in a ring or a
-# railed stack, where a rail above every line keeps each diffusion within 15 um
-# of a tap.  The
-# second stage and the output inverters sit between the load and the pmos units,
-# which keeps Y short.
+# stacks of lines that share their tap type and net, bottom to top.  In a well
+# only the ends of the stack have tap rails.  In a ring or a railed stack a rail
+# above every line keeps each diffusion within 15 um of a tap.  The second stage
+# and the output inverters sit between the load and the pmos units, which keeps
+# Y short.
 set stacks {
     {n VDD {pair_bottom pair_top} ring}
     {p VSS {load_1 load_2 load_3 load_4 hysteresis} railed}
@@ -101,7 +100,6 @@ set band_space 0.2
 set margin 0.6
 set ring_margin 1.0
 set well_margin 0.3
-set well_space 1.4
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -165,12 +163,9 @@ proc left {line} {
 # rows
 set bands {}
 set y 0
-set previous ""
 foreach stack $stacks {
     lassign $stack type net names kind
-    if {$kind eq "well" && $previous eq "ring"} {
-        set y [expr {$y + $well_margin + $well_space}]
-    } elseif {$kind in {ring well}} {
+    if {$kind in {ring well}} {
         set y [expr {$y + $well_margin}]
     }
     set edge [expr {$kind eq "ring" ? $ring_margin : $margin}]
@@ -179,7 +174,7 @@ foreach stack $stacks {
     set stacked {}
     foreach name $names {
         set below [expr {$name eq $first ? [list $type $net] : {}}]
-        set railed [expr {$kind in {ring railed} || ($name eq $last && $kind ne "open")}]
+        set railed [expr {$kind in {ring railed} || $name eq $last}]
         set above [expr {$railed ? [list $type $net] : {}}]
         set band [wurx::band [left $name] $y $gap $edge [entries $name] $below $above]
         lappend stacked $band
@@ -207,7 +202,6 @@ foreach stack $stacks {
     }
     set y [expr {$y + $band_space}]
     set bands [concat $bands $stacked]
-    set previous $kind
 }
 
 # spines over the common width of every row

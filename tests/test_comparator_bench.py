@@ -103,3 +103,14 @@ def test_passive_corner_is_swapped_in():
     cold = "\n".join(spice.model_lines(spice.corner("ss_cold")))
     assert "res_high" in cold and "cap_high" in cold and "res_nom" not in cold
     assert "parameters_fet_ss" in cold
+
+
+def test_configuration_without_spice_options_fails(run_folder):
+    plain = run_folder / "plain.toml"
+    plain.write_text('include = "signoff/wurx_slice.limits.toml"\n')
+    with pytest.raises(spice.SimulationError, match="no \\[spice\\] options"):
+        spice.options(plain)
+
+
+def test_header_carries_the_sign_off_options():
+    assert spice.options() in spice.header(spice.corner("tt"))

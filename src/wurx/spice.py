@@ -10,9 +10,9 @@ from . import measure
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "wurx_slice.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "wurx_slice.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "low", "high")
-OPTIONS = "gmin=1e-10 gminsteps=10"
 
 
 class SimulationError(RuntimeError):
@@ -87,9 +87,17 @@ def model_lines(corner, mismatch=False, kit="sky130A"):
     return lines
 
 
+def options(path=CONFIGURATION):
+    """The ngspice options of the sign-off configuration, so both tools simulate alike."""
+    found = tomllib.loads(Path(path).read_text()).get("spice", {}).get("options")
+    if not found:
+        raise SimulationError(f"{path} gives no [spice] options")
+    return found
+
+
 def header(corner, seed=None, kit="sky130A"):
     lines = model_lines(corner, seed is not None, kit)
-    lines += [f".option seed={seed or 1} {OPTIONS}", f".temp {corner.temp:g}"]
+    lines += [f".option seed={seed or 1} {options()}", f".temp {corner.temp:g}"]
     return "\n".join(lines) + "\n"
 
 
