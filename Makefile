@@ -6,18 +6,37 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3.11
 VENV := .venv
 CELLS := wurx_comparator
+DEVICES := nfet_01v8_lvt pfet_01v8_lvt
+PROCESSES := tt ss ff sf fs
+TABLES := $(foreach device,$(DEVICES),$(PROCESSES:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all build venv layout test signoff clean
+.PHONY: all build venv tables layout test signoff clean help
 
 all: build
 
-build: venv layout
+help:
+	@echo "make            the venv, the gm/ID tables and the layout of every built cell, into build/"
+	@echo "make venv       the Python environment in .venv, from pyproject.toml"
+	@echo "make tables     the gm/ID tables of both devices at the five process corners, in build/gmid/"
+	@echo "make layout     build/gds/CELL.gds of every built cell, from its Magic script"
+	@echo "make test       all of the above, then the pytest tests"
+	@echo "make signoff    all of the above, then signoff run on signoff/wurx_slice.toml"
+	@echo "make clean      remove build/"
+
+build: venv tables layout
 
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+tables: build/gmid/.built
+
+build/gmid/.built: src/wurx/gmid.py src/wurx/spice.py $(VENV)/.installed
+	$(VENV)/bin/wurx tables
+	@for table in $(TABLES); do test -s $$table || { echo "$$table was not written"; exit 1; }; done
 	touch $@
 
 layout: $(CELLS:%=build/gds/%.gds)

@@ -1,8 +1,10 @@
 wurx_comparator testbench: trip points, hysteresis, offset and delay into the rated load
 .param vdd=1.2 vcm=0.3 ibias=25n cload=1p
-.param mode=0 rest=-60m approach=1u first=-60m step=1m hold=200u levels=120
-.param ramp_low=-10m ramp_high=10m ramp_rate=1
-.param low=0 high=0 t_settle=50u t_edge=100u
+.param mode=0 rest=-60m approach=1u first=-60m step=1m hold=200u levels=120 max_step=20u
+.param fine_approach=2m fine_step=50u fine_hold=500u fine_levels=80 fine_max_step=50u
+.param fine_rest_margin=5m fine_start_margin=2.5m
+.param ramp_low=-10m ramp_high=10m ramp_rate=1 ramp_margin=4m
+.param low=0 high=0 t_settle=50u t_edge=100u overdrive=10m
 
 .options method=gear
 
@@ -28,68 +30,77 @@ EINN inn cm vin 0 -0.5
 XDUT vdd 0 inp inn ibias out wurx_comparator
 CLOAD out 0 {cload}
 
+* sweep values for the control section
+.csparam approach={approach} first={first} step={step} hold={hold} levels={levels} max_step={max_step}
+.csparam fine_approach={fine_approach} fine_step={fine_step} fine_hold={fine_hold} fine_levels={fine_levels}
+.csparam fine_max_step={fine_max_step} fine_rest_margin={fine_rest_margin} fine_start_margin={fine_start_margin}
+.csparam ramp_rate={ramp_rate} ramp_margin={ramp_margin} t_settle={t_settle} t_edge={t_edge} overdrive={overdrive}
+
 .control
 set noaskquit
-set overdrive = 10m
-set ramp_rate = 1
 
-* coarse sweep, 1 mV levels of 200 us, up and back down.
+* reset evaluates the .csparam vectors again, so the coarse ones are read only before the first
+* alterparam.
+
+* coarse sweep, up and back down
 * a crossing time is only known to within the largest step, so it is moved on by one step before
 * the level is found, and a level that switched within that step of its end counts as the next.
-tran 1u 48.2m 0 20u
+let coarse_stop = approach + hold*(2*levels + 1)
+tran 1u $&coarse_stop 0 $&max_step
 meas tran t_up when v(out)=v(half) rise=1
 meas tran t_down when v(out)=v(half) fall=1
-let level_up = -60m + 1m*(120 - abs(floor((t_up - 1u + 20u)/200u) - 120))
-let level_down = -60m + 1m*(120 - abs(floor((t_down - 1u + 20u)/200u) - 120))
+let level_up = first + step*(levels - abs(floor((t_up - approach + max_step)/hold) - levels))
+let level_down = first + step*(levels - abs(floor((t_down - approach + max_step)/hold) - levels))
 set coarse_up = "$&level_up"
 set coarse_down = "$&level_down"
 
-* fine sweep up from the settled low state: a 2 ms approach, then 50 uV levels of 500 us.
+* fine sweep up from the settled low state
 * a level is read at its end, so the trip lies half a level below the one that switched.
-let rest_level = $coarse_down - 5m
-let first_level = $coarse_up - 2.5m
+let rest_level = $coarse_down - fine_rest_margin
+let first_level = $coarse_up - fine_start_margin
+let fine_stop = fine_approach + fine_hold*(fine_levels + 1)
+set fine_stop = "$&fine_stop"
 alterparam rest = $&rest_level
-alterparam approach = 2m
+alterparam approach = $&fine_approach
 set fine_first = "$&first_level"
 alterparam first = $&first_level
-alterparam step = 50u
-alterparam hold = 500u
-alterparam levels = 80
+alterparam step = $&fine_step
+alterparam hold = $&fine_hold
+alterparam levels = $&fine_levels
 reset
-tran 2u 42.5m 0 50u
+tran 2u $fine_stop 0 $&fine_max_step
 meas tran t_up when v(out)=v(half) rise=1
-if t_up < 2m
+if t_up < fine_approach
   echo "Error: the fine upward sweep switched during its approach"
 end
-let trip = 1000*($fine_first + 50u*floor((t_up - 2m + 50u)/500u) - 25u)
+let trip = 1000*($fine_first + fine_step*floor((t_up - fine_approach + fine_max_step)/fine_hold) - fine_step/2)
 set trip_up = "$&trip"
 
 * fine sweep down from the settled high state
-let rest_level = $coarse_up + 5m
-let first_level = $coarse_down + 2.5m
+let rest_level = $coarse_up + fine_rest_margin
+let first_level = $coarse_down + fine_start_margin
 alterparam rest = $&rest_level
 set fine_first = "$&first_level"
 alterparam first = $&first_level
-alterparam step = -50u
+alterparam step = -$&fine_step
 reset
-tran 2u 42.5m 0 50u
+tran 2u $fine_stop 0 $&fine_max_step
 meas tran t_down when v(out)=v(half) fall=1
-if t_down < 2m
+if t_down < fine_approach
   echo "Error: the fine downward sweep switched during its approach"
 end
-let trip = 1000*($fine_first - 50u*floor((t_down - 2m + 50u)/500u) + 25u)
+let trip = 1000*($fine_first - fine_step*floor((t_down - fine_approach + fine_max_step)/fine_hold) + fine_step/2)
 set trip_down = "$&trip"
 
-* slow triangular ramp, 1 mV per ms, 4 mV past each trip point
-let ramp_from = $trip_down/1000 - 4m
-let ramp_to = $trip_up/1000 + 4m
-let t_stop = 2*(ramp_to - ramp_from)/$ramp_rate
+* slow triangular ramp past both trip points
+let ramp_from = $trip_down/1000 - ramp_margin
+let ramp_to = $trip_up/1000 + ramp_margin
+let ramp_stop = 2*(ramp_to - ramp_from)/ramp_rate
 alterparam mode = 1
 alterparam ramp_low = $&ramp_from
 alterparam ramp_high = $&ramp_to
-alterparam ramp_rate = $ramp_rate
 reset
-tran 2u $&t_stop 0 20u
+tran 2u $&ramp_stop 0 20u
 meas tran t_up when v(out)=v(half) rise=1
 meas tran t_down when v(out)=v(half) fall=1
 meas tran ramp_up find v(vin) at=t_up
@@ -99,14 +110,15 @@ let ramp_width = 1000*(ramp_up - ramp_down)
 set offset_ramp = "$&ramp_offset"
 set hysteresis_ramp = "$&ramp_width"
 
-* a step to 10 mV beyond the upper trip point at 50 us, and back to 10 mV beyond the lower one at 150 us
-let low_level = $trip_down/1000 - $overdrive
-let high_level = $trip_up/1000 + $overdrive
+* overdriven step up and back down
+let low_level = $trip_down/1000 - overdrive
+let high_level = $trip_up/1000 + overdrive
+let step_stop = t_settle + 2*t_edge
 alterparam mode = 2
 alterparam low = $&low_level
 alterparam high = $&high_level
 reset
-tran 10n 250u 0 200n
+tran 10n $&step_stop 0 200n
 meas tran t_rise when v(out)=v(half) rise=1
 meas tran t_fall when v(out)=v(half) fall=1
 
@@ -117,8 +129,8 @@ let offset_mv = ($trip_up + $trip_down)/2
 let hysteresis_mv = $trip_up - $trip_down
 let offset_ramp_mv = $offset_ramp
 let hysteresis_ramp_mv = $hysteresis_ramp
-let delay_rise_us = 1e6*(t_rise - 50u)
-let delay_fall_us = 1e6*(t_fall - 150u)
+let delay_rise_us = 1e6*(t_rise - t_settle)
+let delay_fall_us = 1e6*(t_fall - t_settle - t_edge)
 let delay_us = max(delay_rise_us, delay_fall_us)
 print trip_up_mv trip_down_mv offset_mv hysteresis_mv
 print offset_ramp_mv hysteresis_ramp_mv

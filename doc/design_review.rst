@@ -33,13 +33,13 @@ First review
    * - R4
      - The lvt models are binned in W, so a ratio drawn as a width ratio is off by 20 to 50 % and a gm/ID table at one width mispredicts the others.
      - high
-     - Every ratio is a count of identical unit devices. In wurx_comparator the bias diode is 8 pfet units, the tail 32 and the second stage 1, the second stage is 2 units, and each hysteresis sink is one nfet unit mirrored off a diode of 3 such units. The gm/ID tables carry a W-per-finger axis.
-     - The comparator schematic and layout (LVS in signoff). The tables are not built yet (project:tool:gmid).
+     - Every ratio is a count of identical unit devices. In wurx_comparator the bias diode is 8 pfet units, the tail 32 and the second stage 2 units, and each hysteresis sink is one nfet unit mirrored off a diode of 3 such units. The gm/ID tables carry a W-per-finger axis.
+     - The comparator schematic and layout (LVS in signoff). The gm/ID tables hold two or more widths and lengths inside every model bin and interpolate inside one bin (test_lookup_between_table_points_matches_ngspice, test_lookup_stays_inside_its_width_bin).
    * - R5
      - Off pfet_01v8_lvt devices at ff or fs, 85 C and 1.3 V leak 0.3 to 0.6 uA per um at L = 0.35 um, so about 1.8 um of such devices fails the 1.5 uA row.
      - high
      - Every pfet that is off at rest has L of at least 1 um. In wurx_comparator these are the output inverter pfet (L = 1.2 um) and, while OUT is high, the first inverter pfet (L = 1.2 um). The hysteresis switches are nfets.
-     - Not built yet for the slice (wurx_slice:spec:supply_current).
+     - test_off_pfet_leakage_at_ff_hot holds the tables' off-pfet leakage at ff, 85 C and 1.3 V against a separate ngspice run. Not built yet for the slice (wurx_slice:spec:supply_current).
    * - R6
      - With VB from two diodes DET sits at 0.40 to 0.45 V at ss, -40 C and 1.0 V, and the comparator's PMOS tail is starved.
      - high
@@ -141,3 +141,31 @@ Findings of the comparator work
      - high
      - The second stage is 2 units into a short nfet (W = 4.8 um, L = 1.2 um), whose width puts its balance close to the load's diode voltage, and the second stage and the inverters are placed between the load and the pmos rows, so Y stays short. The extracted rising edge is then 10.4 us at sf and 15.6 us at ss_cold with a 15 nA bias (wurx sim on the extracted netlist).
      - comparator_delay_rise row in signoff. The bias from wurx_reference is not built yet (project:bench:comparator_bias).
+
+Findings of the gm/ID table work
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - G1
+     - At ff and ss the kit's corner sets shift parameters bin by bin, and a current jumps by up to 14 % at a bin edge (nfet at L = 0.18 and 0.25 um, pfet at W = 0.55 and 1 um). A table with one width per bin, interpolated across bins, was off by 4 to 6 % between bins even at tt.
+     - high
+     - Every W and L bin holds two or more table points of its own, clear of the edges it shares, and a lookup interpolates only among the points of its own bin.
+     - test_lookup_between_table_points_matches_ngspice (near_edges, at ff and 85 C), test_lookup_stays_inside_its_width_bin and test_every_bin_holds_two_points_clear_of_its_edges.
+   * - G2
+     - A width exactly on a bin edge is taken by ngspice from either bin, depending on whether it is written as a literal or as a parameter, and at ff the two bins of a 1 um pfet differ by 7 % in leakage.
+     - medium
+     - Unit fingers are drawn clear of bin edges. The table widths are such widths.
+     - test_off_pfet_leakage_at_ff_hot at W = 1 um, a listed miss (project:gmid:leakage_bin_edge).
+   * - G3
+     - The sign-off options set gmin to 1e-10 S, which ngspice places across every junction, so a reverse-biased junction adds about 0.1 nA per volt to a supply current that a bench reads.
+     - medium
+     - The tables hold the device's own drain current, and the leakage check reads the source current. The current bench must count this term when it is built.
+     - Not built yet (project:bench:current).

@@ -67,6 +67,16 @@ def test_edge_past_the_step_window_fails(run_folder, settings):
         standin(run_folder, **settings)
 
 
+@pytest.mark.parametrize("settings", [dict(hold="150u"), dict(fine_step="40u", fine_hold="400u"),
+                                      dict(t_settle="80u", t_edge="120u")],
+                         ids=["coarse_hold", "fine_sweep", "step_timing"])
+def test_sweep_override_keeps_the_figures(run_folder, settings):
+    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN], settings)
+    assert values["trip_up_mv"] == pytest.approx(1.23, abs=0.03)
+    assert values["trip_down_mv"] == pytest.approx(-0.61, abs=0.03)
+    assert values["delay_us"] == pytest.approx(7, rel=0.01)
+
+
 def test_trip_outside_the_sweep_fails(run_folder):
     with pytest.raises(measure.MeasureError):
         standin(run_folder, up="61m", down="59m")

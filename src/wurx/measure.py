@@ -3,19 +3,25 @@ import re
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|no such vector|"
-                   r"warning from checkvalid|unable to open|is not a valid", re.I)
+                   r"warning from checkvalid|unable to open|is not a valid|could not find a valid", re.I)
 
 
 class MeasureError(ValueError):
     pass
 
 
-def figures(text, wanted=(), source="the log"):
-    """{name: value} of every 'name = number' line. An error line, a garbled number or a missing name fails."""
-    found = {}
+def check_log(text, source="the log"):
+    """Fail on the first line of an ngspice log that reports an error."""
     for line in text.splitlines():
         if ERROR.search(line):
             raise MeasureError(f"{source}: {line.strip()}")
+
+
+def figures(text, wanted=(), source="the log"):
+    """{name: value} of every 'name = number' line. An error line, a garbled number or a missing name fails."""
+    check_log(text, source)
+    found = {}
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import os
 import re
 import tomllib
@@ -112,19 +113,64 @@ def deck_body(path):
     return lines[0], "\n".join(body)
 
 
-def run_deck(deck, corner, folder, cells=(), params=None, seed=None, timeout=600):
-    """Run a bench deck at a corner in its own folder and return the figures it printed."""
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def netlist_source(path):
+    """{path, source}, the source being schematic, or extracted with C or with RC by Magic."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"there is no netlist {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    source = "schematic"
+    if any(re.search(r"extracted by magic|created from \S+\.ext", line, re.I) for line in lines[:5]):
+        letters = {line[:1].upper() for line in lines}
+        source = "extracted with RC" if "R" in letters else "extracted with C" if "C" in letters else "extracted"
+    return {"path": shown(path), "source": source}
+
+
+def write_conditions(folder, conditions):
+    """conditions.json in a run folder, so a figure quoted elsewhere can name the run that made it."""
+    path = Path(folder) / "conditions.json"
+    path.write_text(json.dumps(conditions, indent=1, default=str) + "\n")
+    return path
+
+
+def read_conditions(folder):
+    path = Path(folder) / "conditions.json"
+    try:
+        conditions = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path} cannot be read: {error}") from None
+    if not isinstance(conditions, dict):
+        raise SimulationError(f"{path} holds no table of conditions")
+    return conditions
+
+
+def run_folder(folder):
+    """A folder for one ngspice run. ngspice reads .spiceinit from its working folder, which keeps the run
+    to one thread."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    return folder
+
+
+def run_deck(deck, corner, folder, cells=(), params=None, seed=None, timeout=600):
+    """Run a bench deck at a corner in its own folder and return the figures it printed."""
+    folder = run_folder(folder)
     title, body = deck_body(deck)
     values = {"vdd": corner.vdd} | dict(params or {})
+    write_conditions(folder, {"deck": shown(deck), "corner": dataclasses.asdict(corner), "seed": seed,
+                              "params": values, "netlists": [netlist_source(cell) for cell in cells],
+                              "options": options()})
     text = [title, header(corner, seed)]
     text += [f'.include "{Path(cell).resolve()}"' for cell in cells]
     text += [body, *(f".param {name}={value}" for name, value in values.items()), ".end", ""]
     netlist = folder / "run.sp"
     netlist.write_text("\n".join(text))
-    # ngspice reads .spiceinit from its working folder, which keeps each run to one thread
     code = NGspiceSimulator.run(netlist, timeout=timeout, cwd=folder, exe_log=True)
     log = netlist.with_suffix(".log")
     if not log.is_file():

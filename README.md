@@ -38,21 +38,38 @@ The figures below are those of the extracted cell in the signoff run of .ci/run 
 
 The machine must provide ngspice, Magic, netgen, KLayout, GNU make, patch and PDK_ROOT with sky130A. The project also needs the sign-off command `signoff`, which judges what the project builds and is never edited here. Only its last line SIGNOFF PASS means signed off.
 
-    make          # venv, layout of every built cell into build/
+    make          # venv, gm/ID tables and the layout of every built cell, into build/
     make test     # the same, then the pytest tests
 
-The sign-off run on what was built is part of .ci/run, which also prints signoff/pending.
+The sign-off run on what was built is part of .ci/run, which also prints signoff/pending. `make help` lists every target with a line each.
 
-The Python dependencies (numpy, scipy, optuna, jinja2, spicelib and pytest) are installed from PyPI into .venv. Every one of them is served there, so none has a stand-in.
+The Python dependencies (numpy, scipy, optuna, jinja2, matplotlib, spicelib and pytest) are installed from PyPI into .venv. Every one of them is served there, so none has a stand-in.
+
+### One bench by hand
+
+`wurx sim` runs one deck of benches/ at one corner of the specification, with the cells it is given, and prints the figures that signoff would read.
+
+    .venv/bin/wurx sim benches/comparator.sp --corner ss_cold
+    .venv/bin/wurx sim benches/comparator.sp --corner tt --seed 3 --set cload=2p
+    signoff extract signoff/wurx_slice.toml wurx_comparator
+    .venv/bin/wurx sim benches/comparator.sp --corner sf --cell build/extracted/wurx_comparator.spice
+
+Without `--cell` the comparator schematic design/wurx_comparator.spice is simulated. The third line writes the netlist that Magic extracts from the layout, with its capacitances, which the fourth line then simulates. `--seed` draws a mismatch sample from the kit's statistical models, and `--set` overrides a parameter of the deck.
+
+Each run goes into build/runs/DECK_CORNER_SEED/ unless `--folder` names another. The folder holds the deck as run (run.sp), the ngspice log (run.log) and conditions.json, which records the deck, the corner with its process, supply, temperature and passives, the seed, every parameter, the ngspice options and each netlist with its source (schematic, extracted with C or extracted with RC). The command prints the netlists' sources and the run folder before the figures, so a figure quoted in a document can name the run that made it.
+
+### gm/ID tables
+
+`make tables` (or `wurx tables`) sweeps nfet_01v8_lvt and pfet_01v8_lvt at the five process corners and writes build/gmid/DEVICE_CORNER.npz, with a plot of gm/ID against current density at tt. The tables are described in doc/gmid.rst.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| src/wurx/ | the package: ngspice runs at the corners of the specification, and reading of figures |
+| src/wurx/ | the package: ngspice runs at the corners of the specification, reading of figures, and the gm/ID tables |
 | design/ | hand-written schematics |
 | benches/ | ngspice testbenches, shared by signoff and the tool |
 | layout/ | Magic Tcl scripts, one per cell, and a small Tcl library |
 | signoff/ | the sign-off configuration, the copied limits file and pending |
-| doc/ | the design review table |
-| tests/ | pytest tests, cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for planted patches |
+| doc/ | the design review table and the description of the gm/ID tables |
+| tests/ | pytest tests, cases/ for inputs written here and faults/ for planted patches |
