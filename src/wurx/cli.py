@@ -11,9 +11,8 @@ def sim(args):
     cells = args.cell or [spice.ROOT / "design" / "wurx_comparator.spice"]
     folder = Path(args.folder or spice.ROOT / "build" / "runs" / f"{Path(args.deck).stem}_{corner.name}_{args.seed or 0}")
     values = spice.run_deck(args.deck, corner, folder, cells, params, args.seed)
-    for cell in cells:
-        source = spice.netlist_source(cell)
-        print(f"* {source['path']}: {source['source']}")
+    for netlist in spice.read_conditions(folder)["netlists"]:
+        print(f"* {netlist['path']}: {netlist['source']}")
     print(f"* run folder {spice.shown(folder)}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
