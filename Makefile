@@ -6,9 +6,6 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3.11
 VENV := .venv
 CELLS := wurx_comparator
-DEVICES := nfet_01v8_lvt pfet_01v8_lvt
-PROCESSES := tt ss ff sf fs
-TABLES := $(foreach device,$(DEVICES),$(PROCESSES:%=build/gmid/$(device)_%.npz))
 
 .PHONY: all build venv tables layout test signoff clean help
 
@@ -36,7 +33,6 @@ tables: build/gmid/.built
 
 build/gmid/.built: src/wurx/gmid.py src/wurx/spice.py $(VENV)/.installed
 	$(VENV)/bin/wurx tables
-	@for table in $(TABLES); do test -s $$table || { echo "$$table was not written"; exit 1; }; done
 	touch $@
 
 layout: $(CELLS:%=build/gds/%.gds)

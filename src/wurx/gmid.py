@@ -29,7 +29,6 @@ SAVED = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgs
 NEGATED = ("cgs", "cgd")
 
 
-
 @dataclasses.dataclass(frozen=True)
 class Form:
     """Powers of W and L that are divided out of a quantity before the rest is interpolated over 1/W and 1/L,
@@ -352,7 +351,7 @@ def plot(folder=FOLDER, corner="tt", temp=27.0, vds=0.6, output=None):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.6), sharey=True)
-    for axis, (name, device) in zip(axes, DEVICES.items()):
+    for axis, name in zip(axes, DEVICES):
         table = load(name, corner, folder)
         width = 4.8
         for length in (0.52, 1.05, 2.1, 4.2, 8.4, 20.0):
