@@ -7,20 +7,21 @@ PYTHON ?= python3.11
 VENV := .venv
 CELLS := wurx_comparator
 
-.PHONY: all build venv tables layout test signoff clean help
+.PHONY: all build venv tables netlists layout test signoff clean help
 
 all: build
 
 help:
-	@echo "make            the venv, the gm/ID tables and the layout of every built cell, into build/"
+	@echo "make            the venv, the gm/ID tables, the netlists and the layout of every built cell, into build/"
 	@echo "make venv       the Python environment in .venv, from pyproject.toml"
 	@echo "make tables     the gm/ID tables of both devices at the five process corners, in build/gmid/"
+	@echo "make netlists   build/netlist/CELL.spice of every cell of design/wurx_slice.json"
 	@echo "make layout     build/gds/CELL.gds of every built cell, from its Magic script"
 	@echo "make test       all of the above, then the pytest tests"
 	@echo "make signoff    all of the above, then signoff run on signoff/wurx_slice.toml"
 	@echo "make clean      remove build/"
 
-build: venv tables layout
+build: venv tables netlists layout
 
 venv: $(VENV)/.installed
 
@@ -33,6 +34,12 @@ tables: build/gmid/.built
 
 build/gmid/.built: src/wurx/gmid.py src/wurx/spice.py $(VENV)/.installed
 	$(VENV)/bin/wurx tables
+	touch $@
+
+netlists: build/netlist/.built
+
+build/netlist/.built: design/wurx_slice.json src/wurx/netlist.py $(VENV)/.installed
+	$(VENV)/bin/wurx spice design/wurx_slice.json --folder build/netlist
 	touch $@
 
 layout: $(CELLS:%=build/gds/%.gds)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import gmid, measure, spice
+from . import gmid, measure, netlist, spice
 
 
 def sim(args):
@@ -25,6 +25,47 @@ def tables(args):
         print(f"plot: {spice.shown(gmid.plot(args.folder))}")
 
 
+def read_netlist(path):
+    return netlist.load(path) if Path(path).suffix == ".json" else netlist.read_spice_file(path)
+
+
+def write_spice(args):
+    design = netlist.load(args.design)
+    names = args.cell or list(design.cells)
+    if args.folder:
+        Path(args.folder).mkdir(parents=True, exist_ok=True)
+        for name in names:
+            path = Path(args.folder) / f"{name}.spice"
+            path.write_text(f"* {name}, written by wurx spice from {spice.shown(args.design)}\n" + netlist.to_spice(design, [name]))
+            print(spice.shown(path))
+    else:
+        sys.stdout.write(netlist.to_spice(design, names))
+
+
+def write_json(args):
+    text = netlist.dumps(netlist.read_spice_file(args.netlist))
+    if args.out:
+        Path(args.out).write_text(text)
+    else:
+        sys.stdout.write(text)
+
+
+def compare(args):
+    first, second = read_netlist(args.first), read_netlist(args.second)
+    names = args.cell or [name for name in first.cells if name in second.cells]
+    if not names:
+        raise netlist.NetlistError(f"{args.first} and {args.second} have no cell in common")
+    found = 0
+    for name in names:
+        if name not in first.cells or name not in second.cells:
+            raise netlist.NetlistError(f"cell {name} is not in both netlists")
+        for difference in netlist.differences(first.cells[name], second.cells[name], args.roles):
+            print(f"{name}: {difference}")
+            found += 1
+    print(f"{found} differences in {', '.join(names)}")
+    return 1 if found else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wurx")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -45,13 +86,30 @@ def main(argv=None):
     sweep.add_argument("--folder", type=Path, default=gmid.FOLDER)
     sweep.set_defaults(action=tables)
 
+    emit = commands.add_parser("spice", help="write SPICE subcircuits from a typed-pin design file")
+    emit.add_argument("design")
+    emit.add_argument("--cell", action="append", help="one cell; default every cell of the file")
+    emit.add_argument("--folder", help="write FOLDER/CELL.spice for each cell instead of printing")
+    emit.set_defaults(action=write_spice)
+
+    back = commands.add_parser("json", help="read SPICE subcircuits into a typed-pin design file")
+    back.add_argument("netlist")
+    back.add_argument("--out", help="the file to write; default the standard output")
+    back.set_defaults(action=write_json)
+
+    against = commands.add_parser("compare", help="list how two netlists, SPICE or JSON, differ as circuits")
+    against.add_argument("first")
+    against.add_argument("second")
+    against.add_argument("--cell", action="append", help="one cell; default every cell in both")
+    against.add_argument("--roles", action="store_true", help="compare net roles as well")
+    against.set_defaults(action=compare)
+
     args = parser.parse_args(argv)
     try:
-        args.action(args)
-    except (spice.SimulationError, measure.MeasureError, gmid.TableError) as error:
+        return args.action(args) or 0
+    except (spice.SimulationError, measure.MeasureError, gmid.TableError, netlist.NetlistError) as error:
         print(f"wurx: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,72 @@
+Typed-pin netlists
+==================
+
+The design file design/wurx_slice.json holds every cell of the slice as a typed-pin netlist, the graph primitive of the dataset card Analog SPICE Circuits on SKY130 (section "Graph Representation"). Schematics, generators and layout scripts are written from it, so a resize made there reaches every view. ``wurx.netlist`` reads and writes the file, writes SPICE subcircuits from it and reads SPICE back.
+
+At present the file holds the comparator. Its SPICE, written by ``wurx spice``, is held by a test to the schematic that sign-off compares the layout against (design/wurx_comparator.spice), and the two agree device by device.
+
+Format
+------
+
+The file is one object whose ``cells`` map each cell name to an object with ``nets`` and ``devices``. The order of the external nets is the port order of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Key
+     - Content
+   * - Net ``name``
+     - the SPICE node name
+   * - Net ``role``
+     - supply_pos, supply_neg, input, output, bias or internal
+   * - Net ``external``
+     - true for a port of the cell
+   * - Device ``name``
+     - the SPICE instance name, whose first letter fits the element (X or M for a MOSFET, X or R for a resistor, X for a cell)
+   * - Device ``type``
+     - nmos, pmos, npn, pnp, res, cap, ind, isrc, vsrc or other; a cell instance is other
+   * - Device ``model``
+     - the kit's device (sky130_fd_pr__nfet_01v8_lvt, for example) or the instantiated cell; null for an ideal element
+   * - Device ``pins``
+     - a list of ``role`` and ``net``; D G S B for a MOSFET, C B E and SUB for a bipolar device, P N for two-terminal devices, with B for the body of a kit resistor, and the port names of the cell for a cell instance
+   * - Device ``params``
+     - W and L in micrometres, nf where a device is folded, and any other parameter of the kit device by its SPICE name; ``value`` for an ideal element
+   * - Device ``rest``
+     - conducting, off or dummy at the rest point (no carrier, OUT low); optional
+   * - Device ``predicted``
+     - the sizer's predictions for the device (gm, ID, gm/ID, region); optional
+
+Each net and each device is written on one line, so that a resize reads as a short diff. In the comparator, the output inverters and the hysteresis sink and switch of the X side are recorded as off, because at rest they carry only leakage, and the twelve array devices whose terminals are tied together are recorded as dummies. A test runs the tt operating point with INP 10 mV below INN and holds every conducting device above 0.5 nA, every off device below 0.2 nA and every dummy at no current. In its run (build/tests/test_rest_states_of_the_comparator/) the smallest conducting current was 1.08 nA (XHOUTA) and the largest off current 0.12 nA (XINV1P).
+
+Checks
+------
+
+Reading a design stops at the first entry that breaks the schema and names the cell and the entry: an unknown net role, device type, pin role or key, a duplicate net or device name, a MOSFET without W or L, a kit resistor without L, a MIM capacitor without W or L, an instance name whose letter does not fit the element, and ``m=`` or ``mult=`` on an instance of an own cell, which must be repeated instead. Invalid JSON is reported with its line and column. The connection check then lists every pin on an undeclared net, every internal net that no pin uses, and every cell instance whose pins are not the ports of the cell.
+
+Node names are compared without regard to case, as ngspice does, and the first spelling of a node is kept.
+
+SPICE
+-----
+
+``wurx spice`` writes one subcircuit for each cell, with the kit's device lines and the parameters W, L and nf first, followed by a comment that records the roles of the ports and of any internal net that is not plain internal. ``wurx json`` reads SPICE back into the same JSON. The reader takes the form written here, hand-written schematics, Magic's extracted netlists (with C and R elements), and the form of hdl21 7.0.0, which spreads an instance over continuation lines, quotes every parameter and puts an x before each instance name. The x is removed when the hdl21 header is seen.
+
+The reader gives a device its type from its model: a subcircuit defined in the same file (or passed to the reader as defined elsewhere) is a cell instance, and otherwise the kit's naming (sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__res_xhigh_po_0p35) tells a MOSFET, resistor, capacitor or bipolar device. Any other subcircuit is refused. Roles that SPICE does not carry are taken from the roles comment where it is present. Otherwise a port named VDD (or VPWR, VCC, AVDD, VDDA) is supply_pos, one named VSS (or VGND, GND, AVSS, VSSA) is supply_neg, every other port is read as an input, and internal nets are internal. The rest states and predictions do not pass through SPICE.
+
+Comparison
+----------
+
+``wurx compare FIRST SECOND`` lists every way two netlists, SPICE or JSON, differ as circuits: ports and their order, devices missing or added, type and model, the net on each pin, and every parameter, with net roles when ``--roles`` is given. Parameters at the kit's default (nf, mult, m and mf of 1, sa, sb and sd of 0) and the area and perimeter expressions that sky130-hdl21 writes on every MOSFET are left out first, so a resistor's length or a multiplier other than 1 still shows. The command exits with 1 when it finds a difference.
+
+.. code-block:: sh
+
+   .venv/bin/wurx spice design/wurx_slice.json --folder build/netlist
+   .venv/bin/wurx compare design/wurx_slice.json design/wurx_comparator.spice
+   .venv/bin/wurx json tests/cases/hdl21_sample.spice
+
+Limits
+------
+
+Only DC sources are read among ideal sources, and a subcircuit with parameters is refused.
+
+The card's own schema example pins VIN and VSS, which its list of nets does not declare. It reads as a primitive (tests/fixtures/card_primitive.json), and the connection check lists the three pins on those nets.

@@ -1,0 +1,302 @@
+import copy
+import dataclasses
+import json
+import time
+
+import pytest
+
+from wurx import netlist, spice
+from wurx.cli import main
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+DESIGN = ROOT / "design" / "wurx_slice.json"
+SCHEMATIC = ROOT / "design" / "wurx_comparator.spice"
+
+INVERTER = {
+    "nets": [
+        {"name": "VDD", "role": "supply_pos", "external": True},
+        {"name": "VSS", "role": "supply_neg", "external": True},
+        {"name": "IN", "role": "input", "external": True},
+        {"name": "OUT", "role": "output", "external": True},
+        {"name": "MID", "role": "internal", "external": False},
+    ],
+    "devices": [
+        {"name": "XP", "type": "pmos", "model": "sky130_fd_pr__pfet_01v8_lvt",
+         "pins": [{"role": "D", "net": "OUT"}, {"role": "G", "net": "IN"}, {"role": "S", "net": "VDD"}, {"role": "B", "net": "VDD"}],
+         "params": {"W": 1, "L": 1.2}},
+        {"name": "XN", "type": "nmos", "model": "sky130_fd_pr__nfet_01v8_lvt",
+         "pins": [{"role": "D", "net": "OUT"}, {"role": "G", "net": "IN"}, {"role": "S", "net": "MID"}, {"role": "B", "net": "VSS"}],
+         "params": {"W": 0.5, "L": 0.5}},
+        {"name": "XR", "type": "res", "model": "sky130_fd_pr__res_xhigh_po_0p35",
+         "pins": [{"role": "P", "net": "MID"}, {"role": "N", "net": "VSS"}, {"role": "B", "net": "VSS"}],
+         "params": {"L": 40}},
+    ],
+}
+
+
+def design_text(cell=INVERTER, name="wurx_inverter", outer=None):
+    return json.dumps({"cells": {name: cell} | (outer or {})})
+
+
+def changed(edit):
+    cell = copy.deepcopy(INVERTER)
+    edit(cell)
+    return design_text(cell)
+
+
+def circuit(design):
+    """The design less what SPICE does not carry."""
+    cells = {}
+    for name, cell in design.cells.items():
+        devices = [dataclasses.replace(device, rest=None, predicted=None) for device in cell.devices]
+        cells[name] = dataclasses.replace(cell, devices=devices)
+    return netlist.Design(cells)
+
+
+# round trips
+
+def test_design_file_round_trips_through_spice():
+    design = netlist.load(DESIGN)
+    assert netlist.read_spice(netlist.to_spice(design)) == circuit(design)
+    assert netlist.loads(netlist.dumps(design)) == design
+
+
+def test_design_comparator_matches_the_signed_off_schematic():
+    design = netlist.load(DESIGN).cells["wurx_comparator"]
+    schematic = netlist.read_spice_file(SCHEMATIC).cells["wurx_comparator"]
+    assert netlist.differences(schematic, design) == []
+    assert len(design.devices) == 107
+
+
+@pytest.mark.parametrize("path", [SCHEMATIC, CASES / "extracted_c.spice", CASES / "hdl21_sample.spice"],
+                         ids=lambda path: path.name)
+def test_spice_round_trips_through_json(path):
+    text = path.read_text()
+    again = netlist.to_spice(netlist.loads(netlist.dumps(netlist.read_spice(text))))
+    if netlist.HDL21_MARK in text:
+        # hdl21 puts an x before each instance name, which the reader takes off
+        text = text.replace("\nxX", "\nX")
+    assert netlist.spice_lines(again) == netlist.spice_lines(text)
+
+
+def test_hdl21_form_reads_back_to_the_same_json():
+    written = netlist.read_spice_file(CASES / "hdl21_sample.spice")
+    expected = netlist.load(CASES / "hdl21_sample.json")
+    for name, cell in expected.cells.items():
+        assert netlist.differences(cell, written.cells[name]) == []
+    resistor = written.cells["wurx_leaf"].device("XR1")
+    assert resistor.params["L"] == 25.5 and resistor.params["mult"] == 1
+    assert written.cells["wurx_leaf"].device("XN1").params["nf"] == 2
+    assert written.cells["wurx_top"].device("XLEAF").pins[2] == netlist.Pin("A", "IN")
+
+
+def test_five_thousand_devices_round_trip():
+    nets = [{"name": "VDD", "role": "supply_pos", "external": True}, {"name": "VSS", "role": "supply_neg", "external": True}]
+    nets += [{"name": f"N{index}", "role": "internal", "external": False} for index in range(1000)]
+    devices = []
+    for index in range(5000):
+        kind = "nmos" if index % 2 else "pmos"
+        devices.append({"name": f"X{index}", "type": kind, "model": f"sky130_fd_pr__{kind[0]}fet_01v8_lvt",
+                        "pins": [{"role": "D", "net": f"N{index % 1000}"}, {"role": "G", "net": f"N{(index * 7) % 1000}"},
+                                 {"role": "S", "net": "VDD" if kind == "pmos" else "VSS"},
+                                 {"role": "B", "net": "VDD" if kind == "pmos" else "VSS"}],
+                        "params": {"W": 0.42 + index % 13, "L": 0.5 + (index % 7) * 0.25}})
+    start = time.perf_counter()
+    design = netlist.loads(design_text({"nets": nets, "devices": devices}, "wurx_large"))
+    again = netlist.read_spice(netlist.to_spice(design))
+    seconds = time.perf_counter() - start
+    assert again == netlist.spice_order(design)
+    assert again != design
+    print(f"5000 devices: JSON to SPICE to JSON in {seconds:.2f} s")
+
+
+# the dataset card's example
+
+def test_card_example_reads_as_a_primitive():
+    cell = netlist.cell_from_json(json.loads((ROOT / "tests" / "fixtures" / "card_primitive.json").read_text()), "card")
+    assert cell.devices[0].params == {"W": 10.0, "L": 0.5}
+    assert cell.ports == ["VDD"]
+    problems = netlist.connection_problems(cell)
+    assert len(problems) == 3 and all("not declared" in problem for problem in problems)
+    assert "pin G is on net VIN" in problems[0]
+
+
+# invalid inputs
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda cell: cell["nets"][4].update(role="analog"), "net MID: unknown role 'analog'"),
+    (lambda cell: cell["devices"][0].update(type="fet"), "device XP: unknown type 'fet'"),
+    (lambda cell: cell["devices"][1]["pins"][2].update(net="TAIL"), "device XN: pin S is on net TAIL, which is not declared"),
+    (lambda cell: cell["devices"][0]["params"].pop("W"), "device XP: W missing"),
+    (lambda cell: cell["devices"][1]["params"].pop("L"), "device XN: L missing"),
+    (lambda cell: cell["devices"][1]["params"].update(W=0), "device XN: W must be a positive number"),
+    (lambda cell: cell["devices"][2]["params"].pop("L"), "device XR: L missing"),
+    (lambda cell: cell["nets"].append({"name": "IN", "role": "input", "external": True}), "duplicate net IN"),
+    (lambda cell: cell["devices"].append(copy.deepcopy(cell["devices"][0])), "duplicate device XP"),
+    (lambda cell: cell["devices"][0]["pins"].pop(), "a pmos device has pins D G S B"),
+    (lambda cell: cell["devices"][0].update(name="MP1", type="res"), "a res device's name begins with X or R"),
+    (lambda cell: cell["devices"][0].update(rest="idle"), "unknown rest state 'idle'"),
+    (lambda cell: cell["devices"][0].update(colour="red"), "unknown key colour"),
+    (lambda cell: cell["nets"].append({"name": "SPARE", "role": "internal", "external": False}), "net SPARE: declared but connected"),
+])
+def test_invalid_entry_is_named(edit, message):
+    with pytest.raises(netlist.NetlistError, match="wurx_inverter") as raised:
+        netlist.loads(changed(edit))
+    assert message in str(raised.value)
+
+
+def test_multiplier_on_own_subcircuit_fails():
+    instance = {"name": "XINV", "type": "other", "model": "wurx_inverter", "params": {"m": 2},
+                "pins": [{"role": port, "net": port} for port in ("VDD", "VSS", "IN", "OUT")]}
+    top = {"nets": INVERTER["nets"][:4], "devices": [instance]}
+    with pytest.raises(netlist.NetlistError, match="device XINV: m= on the own subcircuit wurx_inverter"):
+        netlist.loads(design_text(outer={"wurx_top": top}))
+    instance["params"] = {}
+    assert netlist.loads(design_text(outer={"wurx_top": top})).cells["wurx_top"].devices[0].model == "wurx_inverter"
+
+    spice = netlist.to_spice(netlist.loads(design_text())) + ".subckt wurx_top VDD VSS IN OUT\nXINV VDD VSS IN OUT wurx_inverter m=2\n.ends\n"
+    with pytest.raises(netlist.NetlistError, match="device XINV: m= on the own subcircuit"):
+        netlist.read_spice(spice)
+
+
+def test_instance_pins_must_be_the_ports():
+    instance = {"name": "XINV", "type": "other", "model": "wurx_inverter", "params": {},
+                "pins": [{"role": port, "net": port} for port in ("VDD", "VSS", "IN")]}
+    top = {"nets": INVERTER["nets"][:4], "devices": [instance]}
+    with pytest.raises(netlist.NetlistError, match="are not the ports of wurx_inverter"):
+        netlist.loads(design_text(outer={"wurx_top": top}))
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"cells": {"wurx_inverter": {"nets": [}}}', "not valid JSON at line 1 column 39"),
+    ("", "not valid JSON at line 1 column 1"),
+    ("[]", "the design: must be an object"),
+    ('{"cells": {}}', "at least one cell"),
+    ('{"cells": {"wurx_inverter": {"nets": []}}}', "cell wurx_inverter: devices missing"),
+])
+def test_garbled_json_fails(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.loads(text)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="cannot be read"):
+        netlist.load(tmp_path / "absent.json")
+    with pytest.raises(netlist.NetlistError, match="cannot be read"):
+        netlist.read_spice_file(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n", "lies outside any subcircuit"),
+    (".subckt a X Y\nXN X Y Y sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends\n", "3 nets for sky130_fd_pr__nfet_01v8_lvt"),
+    (".subckt a X Y\nX1 X Y wurx_absent\n.ends\n", "wurx_absent is neither a kit device nor a subcircuit"),
+    (".subckt a X Y\nX1 X Y Y Y wurx_nfet_switch\n.ends\n", "wurx_nfet_switch is neither a kit device"),
+    (".subckt a X Y\nE1 X 0 Y 0 1\n.ends\n", "the element E is not part"),
+    (".subckt a X Y\nV1 X Y pulse(0 1 0 1n 1n 1u 2u)\n.ends\n", "only the form"),
+    (".subckt a X Y\nXN X Y Y Y sky130_fd_pr__nfet_01v8_lvt w='1 l=1\n.ends\n", "an unclosed '"),
+    (".subckt a X Y\nXN X Y Y Y sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n", "subcircuit a has no .ends"),
+    (".subckt a X Y\nXN X Y Y Y sky130_fd_pr__nfet_01v8_lvt w=1\n.ends\n", "device XN: L missing"),
+    (".subckt a X Y\n.include models.spice\n.ends\n", ".include is not part of a cell netlist"),
+    ("* nothing\n", "holds no subcircuit"),
+])
+def test_garbled_spice_fails(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read_spice(text)
+
+
+# reading details
+
+def test_continuations_quotes_and_spaced_parameters():
+    text = (".SUBCKT wurx_x\n+ VDD VSS A\n* between\nXN1\n+ A A VSS VSS\n+ sky130_fd_pr__nfet_01v8_lvt\n"
+            "+ w = '0.84' l={0.5} nf='2' ad='int((nf+1)/2) * w/nf * 0.29'\nC1 A VSS 2p\nR1 A VDD 1.5meg\n.ENDS\n")
+    cell = netlist.read_spice(text).cells["wurx_x"]
+    assert cell.ports == ["VDD", "VSS", "A"]
+    assert cell.device("XN1").params == {"W": 0.84, "L": 0.5, "nf": 2, "ad": "int((nf+1)/2) * w/nf * 0.29"}
+    assert cell.device("C1").params == {"value": pytest.approx(2e-12)}
+    assert cell.device("R1").params == {"value": pytest.approx(1.5e6)}
+    assert [net.role for net in cell.nets] == ["supply_pos", "supply_neg", "input"]
+
+
+@pytest.mark.parametrize("text, value", [
+    ("2p", 2e-12), ("1.5meg", 1.5e6), ("3u", 3e-6), ("4m", 4e-3), ("1e-3", 1e-3), ("10", 10), ("0.21f", 0.21e-15),
+    ("2pF", 2e-12), ("abc", None), ("1.2.3", None), ("", None),
+])
+def test_spice_numbers(text, value):
+    assert netlist.spice_number(text) == (pytest.approx(value) if value is not None else None)
+
+
+def test_node_names_are_case_blind():
+    text = ".subckt wurx_x VDD VSS A\nXN1 a A vss VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=1\nXN2 Tail a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=1\nXN3 TAIL a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=1\n.ends\n"
+    cell = netlist.read_spice(text).cells["wurx_x"]
+    assert [net.name for net in cell.nets] == ["VDD", "VSS", "A", "Tail"]
+    assert [pin.net for pin in cell.device("XN3").pins] == ["Tail", "A", "VSS", "VSS"]
+
+
+# comparison
+
+def test_differences_name_each_change_in_both_orders():
+    first = netlist.loads(design_text()).cells["wurx_inverter"]
+    second = copy.deepcopy(first)
+    second.devices[0].params["W"] = 2
+    second.devices[1].pins[1].net = "MID"
+    second.devices.pop()
+    second.devices.append(netlist.Device("XC", "cap", "sky130_fd_pr__cap_mim_m3_1",
+                                         [netlist.Pin("P", "OUT"), netlist.Pin("N", "VSS")], {"W": 30, "L": 30}))
+    assert netlist.differences(first, second) == [
+        "device XR missing", "device XC added", "device XP: W = 1 against 2", "device XN: pin G on in against mid"]
+    assert netlist.differences(second, first) == [
+        "device XC missing", "device XR added", "device XP: W = 2 against 1", "device XN: pin G on mid against in"]
+    assert netlist.differences(first, first) == []
+
+
+def test_differences_see_lengths_and_multipliers_past_normalisation():
+    first = netlist.loads(design_text()).cells["wurx_inverter"]
+    second = copy.deepcopy(first)
+    second.devices[2].params.update(L=40.001, mult=1)
+    assert netlist.differences(first, second) == ["device XR: L = 40 against 40.001"]
+    second.devices[2].params.update(L=40, mult=2)
+    assert netlist.differences(first, second) == ["device XR: mult = None against 2"]
+
+
+def test_compare_command(capsys):
+    assert main(["compare", str(DESIGN), str(SCHEMATIC)]) == 0
+    assert "0 differences in wurx_comparator" in capsys.readouterr().out
+    assert main(["compare", str(DESIGN), str(SCHEMATIC), "--roles"]) == 1
+    assert "net IBIAS: role bias against input" in capsys.readouterr().out
+    assert main(["compare", str(DESIGN), str(CASES / "hdl21_sample.json")]) == 1
+    assert "no cell in common" in capsys.readouterr().err
+
+
+def test_spice_and_json_commands(tmp_path, capsys):
+    assert main(["spice", str(DESIGN), "--folder", str(tmp_path)]) == 0
+    written = tmp_path / "wurx_comparator.spice"
+    assert written.read_text().startswith("* wurx_comparator, written by wurx spice from design/wurx_slice.json\n")
+    assert main(["json", str(written), "--out", str(tmp_path / "back.json")]) == 0
+    assert netlist.load(tmp_path / "back.json") == circuit(netlist.load(DESIGN))
+    capsys.readouterr()
+    assert main(["json", str(tmp_path / "absent.spice")]) == 1
+    assert "absent.spice: cannot be read" in capsys.readouterr().err
+
+
+def test_rest_states_of_the_comparator(run_folder):
+    cell = netlist.load(DESIGN).cells["wurx_comparator"]
+    lines = ["wurx_comparator at rest, INP 10 mV below INN", "VDD vdd 0 {vdd}", "IBIAS ibias 0 25n", "VINN inn 0 0.3",
+             "VINP inp 0 0.29", "XDUT vdd 0 inp inn ibias out wurx_comparator", "CLOAD out 0 1p", ".control", "op"]
+    for device in cell.devices:
+        kind = "nfet" if device.type == "nmos" else "pfet"
+        lines.append(f"let id_{device.name.lower()} = 1e9*abs(@m.xdut.{device.name.lower()}.msky130_fd_pr__{kind}_01v8_lvt[id])")
+        lines.append(f"print id_{device.name.lower()}")
+    lines += [".endc", ".end"]
+    deck = run_folder / "rest.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    currents = spice.run_deck(deck, spice.corner("tt"), run_folder, [SCHEMATIC])
+    for device in cell.devices:
+        current = currents[f"id_{device.name.lower()}"]
+        if device.rest == "conducting":
+            assert current > 0.5, device.name
+        elif device.rest == "off":
+            assert current < 0.2, device.name
+        else:
+            assert current < 1e-6, device.name

@@ -38,7 +38,7 @@ The figures below are those of the extracted cell in the signoff run of .ci/run 
 
 The machine must provide ngspice, Magic, netgen, KLayout, GNU make, patch and PDK_ROOT with sky130A. The project also needs the sign-off command `signoff`, which judges what the project builds and is never edited here. Only its last line SIGNOFF PASS means signed off.
 
-    make          # venv, gm/ID tables and the layout of every built cell, into build/
+    make          # venv, gm/ID tables, netlists and the layout of every built cell, into build/
     make test     # the same, then the pytest tests
 
 The sign-off run on what was built is part of .ci/run, which also prints signoff/pending. `make help` lists every target with a line each.
@@ -58,6 +58,16 @@ Without `--cell` the comparator schematic design/wurx_comparator.spice is simula
 
 Each run goes into build/runs/DECK_CORNER_SEED/ unless `--folder` names another. The folder holds the deck as run (run.sp), the ngspice log (run.log) and conditions.json, which records the deck, the corner with its process, supply, temperature and passives, the seed, every parameter, the ngspice options and each netlist with its source (schematic, extracted with C or extracted with RC). The command prints the netlists' sources and the run folder before the figures, so a figure quoted in a document can name the run that made it.
 
+### Design file and netlists
+
+design/wurx_slice.json holds each cell as a typed-pin netlist (nets with roles, devices with typed pins and sizes), the form described in doc/netlist.rst. At present it holds the comparator. `make netlists` writes build/netlist/CELL.spice from it.
+
+    .venv/bin/wurx spice design/wurx_slice.json --folder build/netlist
+    .venv/bin/wurx json design/wurx_comparator.spice --out build/comparator.json
+    .venv/bin/wurx compare design/wurx_slice.json design/wurx_comparator.spice
+
+`wurx compare` lists every difference between two netlists as circuits and exits with 1 when there is one. A test holds the comparator of the design file to its schematic this way.
+
 ### gm/ID tables
 
 `make tables` (or `wurx tables`) sweeps nfet_01v8_lvt and pfet_01v8_lvt at the five process corners and writes build/gmid/DEVICE_CORNER.npz, with a plot of gm/ID against current density at tt. The tables are described in doc/gmid.rst.
@@ -66,10 +76,10 @@ Each run goes into build/runs/DECK_CORNER_SEED/ unless `--folder` names another.
 
 | Folder | Contents |
 |---|---|
-| src/wurx/ | the package: ngspice runs at the corners of the specification, reading of figures, and the gm/ID tables |
-| design/ | hand-written schematics |
+| src/wurx/ | the package: ngspice runs at the corners of the specification, reading of figures, the gm/ID tables and the typed-pin netlists |
+| design/ | the design file wurx_slice.json and the comparator schematic |
 | benches/ | ngspice testbenches, shared by signoff and the tool |
 | layout/ | Magic Tcl scripts, one per cell, and a small Tcl library |
 | signoff/ | the sign-off configuration, the copied limits file and pending |
-| doc/ | the design review table and the description of the gm/ID tables |
-| tests/ | pytest tests, cases/ for inputs written here and faults/ for planted patches |
+| doc/ | the design review table, and the descriptions of the gm/ID tables and of the netlist format |
+| tests/ | pytest tests, cases/ for inputs written here, fixtures/ for files copied from elsewhere and faults/ for planted patches |
