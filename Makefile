@@ -5,6 +5,7 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3.11
 VENV := .venv
+VENV_HDL21 := .venv-hdl21
 CELLS := wurx_comparator
 
 .PHONY: all build venv tables netlists layout test signoff clean help
@@ -13,9 +14,9 @@ all: build
 
 help:
 	@echo "make            the venv, the gm/ID tables, the netlists and the layout of every built cell, into build/"
-	@echo "make venv       the Python environment in .venv, from pyproject.toml"
+	@echo "make venv       the Python environments: .venv from pyproject.toml, .venv-hdl21 from generators/requirements.txt"
 	@echo "make tables     the gm/ID tables of both devices at the five process corners, in build/gmid/"
-	@echo "make netlists   build/netlist/CELL.spice of every cell of design/wurx_slice.json"
+	@echo "make netlists   build/netlist/CELL.spice of every cell of design/wurx_slice.json, through hdl21"
 	@echo "make layout     build/gds/CELL.gds of every built cell, from its Magic script"
 	@echo "make test       all of the above, then the pytest tests"
 	@echo "make signoff    all of the above, then signoff run on signoff/wurx_slice.toml"
@@ -23,11 +24,16 @@ help:
 
 build: venv tables netlists layout
 
-venv: $(VENV)/.installed
+venv: $(VENV)/.installed $(VENV_HDL21)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+$(VENV_HDL21)/.installed: generators/requirements.txt
+	$(PYTHON) -m venv $(VENV_HDL21)
+	$(VENV_HDL21)/bin/pip install -q -r generators/requirements.txt
 	touch $@
 
 tables: build/gmid/.built
@@ -38,13 +44,14 @@ build/gmid/.built: src/wurx/gmid.py src/wurx/spice.py $(VENV)/.installed
 
 netlists: build/netlist/.built
 
-build/netlist/.built: design/wurx_slice.json src/wurx/netlist.py $(VENV)/.installed
-	$(VENV)/bin/wurx spice design/wurx_slice.json --folder build/netlist
+build/netlist/.built: design/wurx_slice.json src/wurx/netlist.py src/wurx/generators.py src/wurx/templates/cells.spice.j2 \
+		generators/wurx_cells.py $(VENV)/.installed $(VENV_HDL21)/.installed
+	$(VENV)/bin/wurx netlists
 	touch $@
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/lib.tcl design/%.spice
+build/gds/%.gds: layout/%.tcl layout/lib.tcl
 	mkdir -p build/gds build/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/mag/$*.out 2>&1 || { tail -40 build/mag/$*.out; exit 1; }
 	test -s $@

@@ -169,3 +169,69 @@ Findings of the gm/ID table work
      - medium
      - The tables hold the device's own drain current, and the leakage check reads the source current. The current bench must count this term when it is built.
      - Not built yet (project:bench:current).
+
+Findings of the netlist and generator work
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - N1
+     - The dataset card's own schema example pins VIN and VSS, which its list of nets leaves out, so a reader that checks connections refuses it.
+     - low
+     - The reader parses a primitive entry by entry first, and the connection check is a second step that lists each pin on an undeclared net. The design file must pass both.
+     - test_card_example_reads_as_a_primitive.
+   * - N2
+     - hdl21 writes an x ahead of every instance name, so XBIAS1 of the design became xXBIAS1, and a bench or test that probes a device vector (@m.xdut.xbias1...) found no such device in the hdl21 netlist.
+     - medium
+     - The generator hands hdl21 each name without its leading X and the reader turns hdl21's x back into X, so both paths give ngspice the design's instance names.
+     - test_rest_states_of_the_comparator, which probes every device of the hdl21 netlist, and the tests of both paths.
+   * - N3
+     - The kit's MOSFET subcircuits default ad, as, pd and ps to 0, so the hand-written comparator schematic was simulated without junction capacitance, while hdl21 writes the area and perimeter expressions of the kit's schematic symbols.
+     - low
+     - Both paths write nf and the same junction expressions on every MOSFET, so schematic runs agree between paths and come closer to the extracted cell.
+     - test_both_paths_simulate_alike. The comparator's schematic tests pass on the new netlist.
+   * - N4
+     - The plan reports that sky130-hdl21 7.0.0 writes the default length for res_xhigh_po_0p35. With the kit's own module and parameter class, as the generator uses them, the length given was written.
+     - low
+     - None needed. The comparison of both paths keeps every resistor length and multiplier.
+     - test_both_paths_keep_lengths_and_multipliers.
+
+Findings of the first cut of the reference and detector
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - F1
+     - The hand value of 1.86 Mohm gave 29.6 nA at tt and 1.2 V instead of 25 nA, because nfet_01v8_lvt in weak inversion gains about 12 % of current from 0.3 to 0.8 V of drain voltage at every length from 4.2 to 20 um, so an uncascoded core acts as K near 4.6. A cascode on the degenerated side restored 25 nA but held the core in a second state near 0.8 nA after a 1 ms ramp at ss_cold.
+     - medium
+     - The core stays uncascoded with 2.08 Mohm (six segments of 47 um). Only the comparator's bias sink is cascoded.
+     - test_reference_current_lies_in_the_planned_range at every corner, which also holds every output within 10 % of the core current.
+   * - F2
+     - L = 4 um, the plan's length for MD and the VB feed, lies on a model bin edge of both devices.
+     - low
+     - Lengths near 4 um are drawn at 4.2 um, and the VB feed at 8.4 um, which also halves the mirror's error with drain voltage.
+     - The table widths and lengths of doc/gmid.rst, which keep clear of bin edges.
+   * - F3
+     - Sign-off's gmin of 1e-10 S places about 0.1 nA on every junction, which seeds a collapsed core and restarts it within 437 us at every corner. With a gmin of 1e-15 S the start-up did not act again within 5 ms at ss_1v0 and ss_cold, and the rise of its node points to about 0.25 s at ss, 27 C and about a minute at ss, -40 C. A start-up that draws under 2 nA at ff, 85 C has little current to re-arm with when cold.
+     - medium
+     - None yet. Three start-up variants were tried in characterisation runs outside the committed tests: a pfet pull-up, rejected without simulation because its leakage against the nfet pull-down changes about a thousand times between fs and sf at 85 C; the pull-up of 20 off nfet units against 2 pull-down units with 0.2 pF, which is kept; and the same with the capacitor cut to 3 by 3 um, which lost the start from a 1 ms ramp at ss_cold. Every ramp from 1 us to 1 ms starts the kept design at every corner, with either gmin.
+     - project:case:startup_rearm, with the figures above.
+   * - F4
+     - With gmin at 1e-10 S the transient at tt and sf, 1.0 V, -40 C settles away from the operating point (DET at 0.115 V against 0.164 V), because about 0.15 nA leaves each node of the megohm gate-bias chains. With a gmin of 1e-12 S both agree within 0.5 mV.
+     - medium
+     - The slice's transient benches (line step, pattern, recovery) must check their settled DET against the operating point.
+     - Not built yet (project:bench:line_step, project:bench:pattern).

@@ -3,7 +3,32 @@ Typed-pin netlists
 
 The design file design/wurx_slice.json holds every cell of the slice as a typed-pin netlist, the graph primitive of the dataset card Analog SPICE Circuits on SKY130 (section "Graph Representation"). Schematics, generators and layout scripts are written from it, so a resize made there reaches every view. ``wurx.netlist`` reads and writes the file, writes SPICE subcircuits from it and reads SPICE back.
 
-At present the file holds the comparator. Its SPICE, written by ``wurx spice``, is held by a test to the schematic that sign-off compares the layout against (design/wurx_comparator.spice), and the two agree device by device.
+``make netlists`` writes build/netlist/CELL.spice for every cell of the file, and sign-off holds each layout to that netlist in LVS. The comparator in the file was read from its hand-written schematic, which signed off before the generators existed. That schematic is kept as tests/cases/comparator_schematic.spice, and a test holds the design file to it device by device.
+
+Generators
+----------
+
+Two paths write the cell netlists from the design file, and both are run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Path
+     - Writer
+     - Used
+   * - hdl21
+     - generators/wurx_cells.py, run in .venv-hdl21 (hdl21 7.0.0, sky130-hdl21 7.0.0) as a subprocess
+     - by ``make netlists`` whenever .venv-hdl21 imports hdl21
+   * - jinja2
+     - src/wurx/templates/cells.spice.j2, rendered by ``wurx.generators``
+     - when hdl21 is not installed, or with ``wurx netlists --path jinja2``
+
+Each file holds the cell and every cell it instantiates, so a bench or sign-off can include one file per cell. build/report.json records which path wrote build/netlist/ and why. Both paths write each MOSFET with nf and with the junction areas and perimeters of a single-row device in the form of the kit's schematic symbols (``ad='int((nf+1)/2) * w/nf * 0.29'`` and the like), so schematic simulations agree between paths and carry junction capacitance close to what extraction gives. Instances of own cells are written once each, never with ``m=``.
+
+hdl21 writes an x ahead of every instance name. The generator therefore gives hdl21 each device's name without its leading X, and the reader turns the x back into an X, so XBIAS1 of the design is xBIAS1 in hdl21's netlist and a bench probes the same device vector on either path. Nets and instances share one namespace in an hdl21 module, so no net may carry the name of an instance less its X, and the generator refuses a design where one does. The top cell's instances are named XREFERENCE, XDETECTOR and XCOMPARATOR for this reason, beside its nets DET and REF.
+
+A test writes every cell on both paths and holds them to each other and to the design file with ``wurx compare``'s rules, which keeps every resistor length and every multiplier other than 1 in the comparison. sky130-hdl21 7.0.0 was reported to write the default length for res_xhigh_po_0p35. That was not seen here, where the generator places the kit's own module with its own parameter class, and the test stays in place to catch it.
 
 Format
 ------
@@ -49,7 +74,7 @@ Node names are compared without regard to case, as ngspice does, and the first s
 SPICE
 -----
 
-``wurx spice`` writes one subcircuit for each cell, with the kit's device lines and the parameters W, L and nf first, followed by a comment that records the roles of the ports and of any internal net that is not plain internal. ``wurx json`` reads SPICE back into the same JSON. The reader takes the form written here, hand-written schematics, Magic's extracted netlists (with C and R elements), and the form of hdl21 7.0.0, which spreads an instance over continuation lines, quotes every parameter and puts an x before each instance name. The x is removed when the hdl21 header is seen.
+``wurx spice`` writes one subcircuit for each cell, with the kit's device lines and the parameters W, L and nf first, and a comment under the .subckt line that records the roles of the ports and of any internal net that is not plain internal. ``wurx json`` reads SPICE back into the same JSON. The reader takes the form written here, hand-written schematics, Magic's extracted netlists (with C and R elements), and the form of hdl21 7.0.0, which spreads an instance over continuation lines and quotes every parameter. Where the hdl21 header is seen, the leading x of each instance name is read as X.
 
 The reader gives a device its type from its model: a subcircuit defined in the same file (or passed to the reader as defined elsewhere) is a cell instance, and otherwise the kit's naming (sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__res_xhigh_po_0p35) tells a MOSFET, resistor, capacitor or bipolar device. Any other subcircuit is refused. Roles that SPICE does not carry are taken from the roles comment where it is present. Otherwise a port named VDD (or VPWR, VCC, AVDD, VDDA) is supply_pos, one named VSS (or VGND, GND, AVSS, VSSA) is supply_neg, every other port is read as an input, and internal nets are internal. The rest states and predictions do not pass through SPICE.
 
@@ -61,7 +86,7 @@ Comparison
 .. code-block:: sh
 
    .venv/bin/wurx spice design/wurx_slice.json --folder build/netlist
-   .venv/bin/wurx compare design/wurx_slice.json design/wurx_comparator.spice
+   .venv/bin/wurx compare design/wurx_slice.json tests/cases/comparator_schematic.spice
    .venv/bin/wurx json tests/cases/hdl21_sample.spice
 
 Limits

@@ -5,21 +5,23 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from wurx import measure, spice
+from wurx import generators, measure, spice
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "comparator.sp"
-SCHEMATIC = ROOT / "design" / "wurx_comparator.spice"
+SCHEMATIC = generators.FOLDER / "wurx_comparator.spice"
 SEEDS = (1, 2, 3, 4, 5)
 
 
 def patched_copy(patch, folder):
-    """The design and layout folders with a planted patch applied, as signoff would plant it."""
+    """The design and layout folders with a planted patch applied, as signoff would plant it, and the
+    comparator's netlist written from the patched design."""
     copy = folder / "copy"
     shutil.rmtree(copy, ignore_errors=True)
     for part in ("design", "layout"):
         shutil.copytree(ROOT / part, copy / part)
     subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)], check=True)
+    generators.build(copy / "design" / "wurx_slice.json", copy / "build" / "netlist", "jinja2", ["wurx_comparator"], report=None)
     return copy
 
 
@@ -39,7 +41,7 @@ def test_half_width_fault_shifts_offset_by_n_ut_ln2(run_folder):
     copy = patched_copy(ROOT / "tests" / "faults" / "comparator_half_w.patch", run_folder)
     operating = spice.run_deck(ROOT / "tests" / "cases" / "comparator_op.sp", corner, run_folder / "op", [SCHEMATIC])
     clean = spice.run_deck(DECK, corner, run_folder / "clean", [SCHEMATIC])
-    planted = spice.run_deck(DECK, corner, run_folder / "planted", [copy / "design" / "wurx_comparator.spice"])
+    planted = spice.run_deck(DECK, corner, run_folder / "planted", [copy / "build" / "netlist" / "wurx_comparator.spice"])
     slope = 1 / (operating["pair_gm_id"] * measure.thermal_voltage(corner.temp))
     expected = -slope * measure.thermal_voltage(corner.temp) * math.log(2) * 1000
     shift = planted["offset_mv"] - clean["offset_mv"]

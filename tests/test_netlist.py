@@ -5,14 +5,15 @@ import time
 
 import pytest
 
-from wurx import netlist, spice
+from wurx import generators, netlist, spice
 from wurx.cli import main
 
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "design" / "wurx_slice.json"
-SCHEMATIC = ROOT / "design" / "wurx_comparator.spice"
+SCHEMATIC = CASES / "comparator_schematic.spice"
+GENERATED = generators.FOLDER / "wurx_comparator.spice"
 
 INVERTER = {
     "nets": [
@@ -63,7 +64,7 @@ def test_design_file_round_trips_through_spice():
     assert netlist.loads(netlist.dumps(design)) == design
 
 
-def test_design_comparator_matches_the_signed_off_schematic():
+def test_design_comparator_matches_the_hand_schematic():
     design = netlist.load(DESIGN).cells["wurx_comparator"]
     schematic = netlist.read_spice_file(SCHEMATIC).cells["wurx_comparator"]
     assert netlist.differences(schematic, design) == []
@@ -75,9 +76,6 @@ def test_design_comparator_matches_the_signed_off_schematic():
 def test_spice_round_trips_through_json(path):
     text = path.read_text()
     again = netlist.to_spice(netlist.loads(netlist.dumps(netlist.read_spice(text))))
-    if netlist.HDL21_MARK in text:
-        # hdl21 puts an x before each instance name, which the reader takes off
-        text = text.replace("\nxX", "\nX")
     assert netlist.spice_lines(again) == netlist.spice_lines(text)
 
 
@@ -274,7 +272,8 @@ def test_spice_and_json_commands(tmp_path, capsys):
     written = tmp_path / "wurx_comparator.spice"
     assert written.read_text().startswith("* wurx_comparator, written by wurx spice from design/wurx_slice.json\n")
     assert main(["json", str(written), "--out", str(tmp_path / "back.json")]) == 0
-    assert netlist.load(tmp_path / "back.json") == circuit(netlist.load(DESIGN))
+    comparator = circuit(netlist.load(DESIGN)).cells["wurx_comparator"]
+    assert netlist.load(tmp_path / "back.json").cells == {"wurx_comparator": comparator}
     capsys.readouterr()
     assert main(["json", str(tmp_path / "absent.spice")]) == 1
     assert "absent.spice: cannot be read" in capsys.readouterr().err
@@ -291,7 +290,7 @@ def test_rest_states_of_the_comparator(run_folder):
     lines += [".endc", ".end"]
     deck = run_folder / "rest.sp"
     deck.write_text("\n".join(lines) + "\n")
-    currents = spice.run_deck(deck, spice.corner("tt"), run_folder, [SCHEMATIC])
+    currents = spice.run_deck(deck, spice.corner("tt"), run_folder, [GENERATED])
     for device in cell.devices:
         current = currents[f"id_{device.name.lower()}"]
         if device.rest == "conducting":
@@ -300,3 +299,15 @@ def test_rest_states_of_the_comparator(run_folder):
             assert current < 0.2, device.name
         else:
             assert current < 1e-6, device.name
+
+
+def test_cells_in_order_of_use():
+    design = netlist.load(DESIGN)
+    assert netlist.in_order(design, ["wurx_slice"]) == ["wurx_reference", "wurx_detector", "wurx_comparator", "wurx_slice"]
+    assert netlist.in_order(design, ["wurx_detector"]) == ["wurx_detector"]
+    looped = copy.deepcopy(design)
+    looped.cells["wurx_comparator"].devices.append(netlist.Device("XLOOP", "other", "wurx_slice", [], {}))
+    with pytest.raises(netlist.NetlistError, match="wurx_slice instantiates itself through wurx_slice wurx_comparator"):
+        netlist.in_order(looped, ["wurx_slice"])
+    with pytest.raises(netlist.NetlistError, match="no cell wurx_absent"):
+        netlist.in_order(design, ["wurx_absent"])

@@ -2,13 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import gmid, measure, netlist, spice
+from . import generators, gmid, measure, netlist, spice
 
 
 def sim(args):
     corner = spice.corner(args.corner)
     params = dict(pair.split("=", 1) for pair in args.set)
-    cells = args.cell or [spice.ROOT / "design" / "wurx_comparator.spice"]
+    cells = args.cell or [generators.FOLDER / "wurx_comparator.spice"]
     folder = Path(args.folder or spice.ROOT / "build" / "runs" / f"{Path(args.deck).stem}_{corner.name}_{args.seed or 0}")
     values = spice.run_deck(args.deck, corner, folder, cells, params, args.seed)
     for netlist in spice.read_conditions(folder)["netlists"]:
@@ -40,6 +40,13 @@ def write_spice(args):
             print(spice.shown(path))
     else:
         sys.stdout.write(netlist.to_spice(design, names))
+
+
+def write_netlists(args):
+    # only the build's own netlists go into the build report
+    report = generators.REPORT if args.folder.resolve() == generators.FOLDER else None
+    chosen, written = generators.build(args.design, args.folder, args.path, args.cell, report)
+    print(f"path {chosen}: {', '.join(spice.shown(path) for path in written)}")
 
 
 def write_json(args):
@@ -91,6 +98,14 @@ def main(argv=None):
     emit.add_argument("--cell", action="append", help="one cell; default every cell of the file")
     emit.add_argument("--folder", help="write FOLDER/CELL.spice for each cell instead of printing")
     emit.set_defaults(action=write_spice)
+
+    generated = commands.add_parser("netlists", help="write build/netlist/CELL.spice of every cell through hdl21 or the templates")
+    generated.add_argument("--path", choices=generators.PATHS, default="auto",
+                           help="auto takes hdl21 where .venv-hdl21 has it and the templates otherwise")
+    generated.add_argument("--design", type=Path, default=generators.DESIGN)
+    generated.add_argument("--folder", type=Path, default=generators.FOLDER)
+    generated.add_argument("--cell", action="append", help="one cell; default every cell of the design")
+    generated.set_defaults(action=write_netlists)
 
     back = commands.add_parser("json", help="read SPICE subcircuits into a typed-pin design file")
     back.add_argument("netlist")

@@ -356,6 +356,26 @@ def cell_spice(cell, design=None):
     return "\n".join(lines) + "\n"
 
 
+def in_order(design, names=None):
+    """The named cells and every cell they instantiate, each after the cells it uses."""
+    ordered = []
+
+    def visit(name, path):
+        if name in path:
+            raise NetlistError(f"cell {name} instantiates itself through {' '.join(path)}")
+        if name not in design.cells:
+            raise NetlistError(f"the design has no cell {name}")
+        if name not in ordered:
+            for device in design.cells[name].devices:
+                if device.type == "other":
+                    visit(device.model, path + [name])
+            ordered.append(name)
+
+    for name in names or list(design.cells):
+        visit(name, [])
+    return ordered
+
+
 def to_spice(design, names=None):
     names = names or list(design.cells)
     unknown = [name for name in names if name not in design.cells]
@@ -542,7 +562,7 @@ def _element(words, number, source, defined, hdl21):
         raise NetlistError(f"{where}: {name}: a positional word follows the parameters")
     params = dict(_parameter(word, number) for word in words[first_parameter:])
     if hdl21 and letter == "X":
-        name = name[1:]
+        name = "X" + name[1:]
 
     if letter in "XMQ":
         if len(positional) < 2:
@@ -655,15 +675,16 @@ def differences(first, second, roles=False):
 
 
 def spice_lines(text):
-    """The statements of a netlist in a form that ignores layout of the text: keywords and parameter names
-    in lower case, parameters sorted, quotes dropped, numbers compared as numbers, defaults left out."""
+    """The statements of a netlist in a form that ignores what ngspice ignores: case, the layout of the text,
+    quotes and the order of parameters, with numbers compared as numbers and defaults left out."""
     lines = []
     for number, words in statements(text):
         head = words[0].lower() if words[0].startswith(".") else words[0]
         if head in (".ends", ".end"):
             lines.append((head,))
             continue
-        positional = tuple(_canonical(word) for word in words[1:] if "=" not in word)
+        head = head.lower()
+        positional = tuple(_canonical(word.lower()) for word in words[1:] if "=" not in word)
         params = []
         for word in words[1:]:
             if "=" in word:

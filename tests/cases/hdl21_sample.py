@@ -10,10 +10,10 @@ class wurx_leaf:
     VDD, VSS = h.Ports(2)
     A = h.Input()
     Y = h.Output()
-    XP1 = primitives.PMOS_1p8V_LOW(sky130.Sky130MosParams(w=2, l=6))(d=Y, g=A, s=VDD, b=VDD)
-    XN1 = primitives.NMOS_1p8V_LOW(sky130.Sky130MosParams(w=0.84, l=0.5, nf=2))(d=Y, g=A, s=VSS, b=VSS)
-    XR1 = primitives.PM_PREC_0p35(sky130.Sky130PrecResParams(l=25.5))(p=A, n=Y, b=VSS)
-    XC1 = primitives.MIM_M3(sky130.Sky130MimParams(w=30, l=30))(p=A, n=VSS)
+    P1 = primitives.PMOS_1p8V_LOW(sky130.Sky130MosParams(w=2, l=6))(d=Y, g=A, s=VDD, b=VDD)
+    N1 = primitives.NMOS_1p8V_LOW(sky130.Sky130MosParams(w=0.84, l=0.5, nf=2))(d=Y, g=A, s=VSS, b=VSS)
+    R1 = primitives.PM_PREC_0p35(sky130.Sky130PrecResParams(l=25.5))(p=A, n=Y, b=VSS)
+    C1 = primitives.MIM_M3(sky130.Sky130MimParams(w=30, l=30))(p=A, n=VSS)
 
 
 @h.module
@@ -21,7 +21,7 @@ class wurx_top:
     VDD, VSS = h.Ports(2)
     IN = h.Input()
     OUT = h.Output()
-    XLEAF = wurx_leaf()(VDD=VDD, VSS=VSS, A=IN, Y=OUT)
+    LEAF = wurx_leaf()(VDD=VDD, VSS=VSS, A=IN, Y=OUT)
 
 
 print("* written by tests/cases/hdl21_sample.py with hdl21 7.0.0 and sky130-hdl21 7.0.0")

@@ -1,4 +1,4 @@
-* wurx_comparator: hand-written schematic
+* wurx_comparator: the hand-written schematic that signed off before the generators, kept as a reader case
 
 .subckt wurx_comparator VDD VSS INP INN IBIAS OUT
 
