@@ -6,9 +6,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3.11
 VENV := .venv
 VENV_HDL21 := .venv-hdl21
-CELLS := wurx_comparator
+CELLS := wurx_comparator wurx_reference
 
-.PHONY: all build venv tables netlists layout test signoff clean help
+.PHONY: all build venv tables netlists layout test check-branches signoff clean help
 
 all: build
 
@@ -19,6 +19,7 @@ help:
 	@echo "make netlists   build/netlist/CELL.spice of every cell of design/wurx_slice.json, through hdl21"
 	@echo "make layout     build/gds/CELL.gds of every built cell, from its Magic script"
 	@echo "make test       all of the above, then the pytest tests"
+	@echo "make check-branches  every branch current of the slice at the tt rest point against design/wurx_slice.json"
 	@echo "make signoff    all of the above, then signoff run on signoff/wurx_slice.toml"
 	@echo "make clean      remove build/"
 
@@ -58,6 +59,9 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl
 
 test: build
 	$(VENV)/bin/pytest -q
+
+check-branches: netlists
+	$(VENV)/bin/wurx check-branches
 
 signoff: build
 	signoff run signoff/wurx_slice.toml

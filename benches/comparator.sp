@@ -1,5 +1,5 @@
 wurx_comparator testbench: trip points, hysteresis, offset and delay into the rated load
-.param vdd=1.2 vcm=0.3 ibias=25n cload=1p
+.param vdd=1.2 vcm=0.3 ibias=0 cload=1p
 .param mode=0 rest=-60m approach=1u first=-60m step=1m hold=200u levels=120 max_step=20u
 .param fine_approach=2m fine_step=50u fine_hold=500u fine_levels=80 fine_max_step=50u
 .param fine_rest_margin=5m fine_start_margin=2.5m
@@ -8,11 +8,21 @@ wurx_comparator testbench: trip points, hysteresis, offset and delay into the ra
 
 .options method=gear
 
-* supply, bias and common mode
+* supply and common mode
 VDD vdd 0 {vdd}
-IBIAS ibias 0 {ibias}
 VCM cm 0 {vcm}
 EHALF half 0 vdd 0 0.5
+
+* bias from wurx_reference, with VB and NBIAS left open because they carry no DC load in the slice.
+* A positive ibias replaces it by an ideal source for bias sweeps, and the reference's pin is then
+* left on 1 Tohm.
+XREF vdd 0 reference vb nbias wurx_reference
+RREF reference ibias {ibias > 0 ? 1e12 : 1}
+IBIAS ibias 0 {ibias}
+VBIAS bias ibias 0
+
+* the reference also has a zero-current state
+.nodeset v(nbias)=0.3 v(vb)=0.55
 
 * differential input: mode 0 is a stepped sweep up and back down, mode 1 a triangular ramp,
 * mode 2 a level that the pulse below lifts for t_edge
@@ -27,7 +37,7 @@ VSTEP vin base pulse(0 {high - low} {t_settle} 1n 1n {t_edge} 1)
 EINP inp cm vin 0 0.5
 EINN inn cm vin 0 -0.5
 
-XDUT vdd 0 inp inn ibias out wurx_comparator
+XDUT vdd 0 inp inn bias out wurx_comparator
 CLOAD out 0 {cload}
 
 * sweep values for the control section
@@ -38,6 +48,11 @@ CLOAD out 0 {cload}
 
 .control
 set noaskquit
+
+* bias at rest, passed on as a variable because the transients start new plots
+op
+let bias_na = 1e9*i(vbias)
+set bias = "$&bias_na"
 
 * reset evaluates the .csparam vectors again, so the coarse ones are read only before the first
 * alterparam.
@@ -132,8 +147,10 @@ let hysteresis_ramp_mv = $hysteresis_ramp
 let delay_rise_us = 1e6*(t_rise - t_settle)
 let delay_fall_us = 1e6*(t_fall - t_settle - t_edge)
 let delay_us = max(delay_rise_us, delay_fall_us)
+let bias_na = $bias
 print trip_up_mv trip_down_mv offset_mv hysteresis_mv
 print offset_ramp_mv hysteresis_ramp_mv
 print delay_rise_us delay_fall_us delay_us
+print bias_na
 .endc
 .end

@@ -39,7 +39,7 @@ First review
      - Off pfet_01v8_lvt devices at ff or fs, 85 C and 1.3 V leak 0.3 to 0.6 uA per um at L = 0.35 um, so about 1.8 um of such devices fails the 1.5 uA row.
      - high
      - Every pfet that is off at rest has L of at least 1 um. In wurx_comparator these are the output inverter pfet (L = 1.2 um) and, while OUT is high, the first inverter pfet (L = 1.2 um). The hysteresis switches are nfets.
-     - test_off_pfet_leakage_at_ff_hot holds the tables' off-pfet leakage at ff, 85 C and 1.3 V against a separate ngspice run. Not built yet for the slice (wurx_slice:spec:supply_current).
+     - test_off_pfet_leakage_at_ff_hot holds the tables' off-pfet leakage at ff, 85 C and 1.3 V against a separate ngspice run. wurx_reference has no pfet that is off at rest, and its off start-up nfets leak 0.065 nA at ff_hot (README, Reference). Not built yet for the slice (wurx_slice:spec:supply_current).
    * - R6
      - With VB from two diodes DET sits at 0.40 to 0.45 V at ss, -40 C and 1.0 V, and the comparator's PMOS tail is starved.
      - high
@@ -49,7 +49,7 @@ First review
      - The worst corner is near 0.5 uA, so doubling the reference's output mirror cannot fail the 1.5 uA row.
      - medium
      - The design is never made to draw more current. The mirror_doubled entry that names spec:supply_current will stay listed as a miss, and a second entry runs the branch-current proof.
-     - Not built yet (project:fault:mirror_doubled, project:fault:mirror_doubled_branch).
+     - The mirror_doubled_branch fault, which doubles the comparator bias sink of wurx_reference in the design file and is caught by ``make check-branches`` in signoff (the comparator bias sink at +92 % at tt). The mirror_doubled entry is not built yet (project:fault:mirror_doubled).
    * - R8
      - The rms of DET over 200 us scatters by 12.7 %, so a 15 % check fails about a quarter of runs.
      - medium
@@ -58,18 +58,18 @@ First review
    * - R9
      - The xhigh_po resistor falls by about 13 % at 85 C on top of its low corner, so the reference current rises 1.6 times from tt to ff_hot.
      - medium
-     - The current budget uses 1.6 times plus leakage and the mirrors' drain voltages.
-     - Not built yet (wurx_slice:spec:supply_current, project:proof:predictions).
+     - The current budget uses 1.6 times plus leakage and the mirrors' drain voltages. With the model card's coefficient applied by hand to the first cut, IBIAS spreads from 0.49 of its tt value at ss_cold to 1.74 times at ff_hot, wider than planned, and the reference's own rows take both ends into their bounds.
+     - The reference_ibias and reference_sink rows in signoff at every corner and at -40, 27 and 85 C, and ``make check-branches`` at tt. The slice's current row is not built yet (wurx_slice:spec:supply_current).
    * - R10
      - MD's gate sits behind megohms and MR's gate on VB directly, so a 1.3 to 1.0 V step moves DET minus REF by 10.5 mV toward a '1'.
      - medium
-     - MR's gate is fed through a resistor and capacitor matched to MD's, and VB is fed by long pfets.
+     - MR's gate is fed through a resistor and capacitor matched to MD's, and VB is fed by long pfets. In the first cut both gates see 4.16 Mohm, MR's gate has 2 pF to VSS against MD's 2 pF coupling capacitor, and the VB feed is a pfet of L = 8.4 um.
      - Not built yet (wurx_slice:spec:line_step).
    * - R11
      - sky130-hdl21 appears to write the default length for res_xhigh_po_0p35, a scaled exploration point can fall below the smallest model, and the balanced margins are 7.8 to 8.8 mV before half the hysteresis.
      - low
      - The cross-path netlist test compares resistor lengths and multipliers, sizes are clamped and recorded as clamped, and the margin budget uses the lower figures.
-     - Not built yet (project:tool:generators, project:tool:sizer, wurx_slice:spec:pattern_yield).
+     - test_both_paths_keep_lengths_and_multipliers (see N4). The sizer's clamp and the margin budget are not built yet (project:tool:sizer, wurx_slice:spec:pattern_yield).
 
 Second review
 -------------
@@ -97,7 +97,45 @@ Second review
      - During a 1 us ramp the pfet gate line draws about 20 nA of charging current, so started can read 1 before the core has settled, and a start-up branch that switches off and never re-arms leaves the core dead.
      - medium
      - started must be 1 only if the current averaged over a window ending 1 ms after the ramp stays above half its operating value, and the bench must show that the operating point is not the zero-current state.
-     - Not built yet (project:case:startup_settled).
+     - benches/startup.sp runs the startup row in signoff on the extracted reference, and tests/test_reference_bench.py holds its measure on behavioural stand-ins (a pulse during the ramp that falls back to zero prints 0, 0.51 of the operating value prints 1, 0.49 prints 0). A start-up that does not act again after a collapse is F3.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - R12
+     - MD's body is tied to DET, so its gate-body capacitance couples the carrier onto DET and a 0.5 pF hold cut the 50 mV shift at tt to 9.55 mV, under the 10 mV row.
+     - high
+     - The capacitance on DET, the comparator's input included, stays at 1.5 pF or more. The first cut holds 2 pF of MIM on DET and on REF.
+     - Not built yet (wurx_slice:spec:detector_shift, project:bench:detector).
+   * - R13
+     - A recovery bench without the comparator passed at 27.5 us where the slice with the comparator's input capacitance recovered at 40 us and OUT fell at 46.2 us.
+     - medium
+     - The recovery bench holds the reference, the detector and the comparator, and its figure is the time until OUT falls.
+     - Not built yet (project:case:strong_carrier).
+   * - R14
+     - With unequal sinks a 1.3 to 1.0 V step brought DET minus REF within 1 to 2 sigma of the upper trip point at ss_cold.
+     - high
+     - Both sinks carry the same current (3 units each on NBIAS in the first cut) and r is the ratio of MR's fingers to MD's (4 to 3). DET and REF get equal holds.
+     - Not built yet (wurx_slice:spec:line_step). ``make check-branches`` holds both sinks to 25 nA at tt.
+   * - R15
+     - ngspice applies no temperature coefficient to the kit's xhigh_po resistor, so sign-off sees about 0.68 of the tt reference current at ss_cold instead of about 0.58, and 1.4 times instead of 1.6 at ff_hot.
+     - medium
+     - The reference's bounds and the current budget use the model card's coefficient by hand, and an own study scales every xhigh_po length by that coefficient at -40 and 85 C.
+     - The study in the README's Reference section, with every xhigh_po length scaled at -40 and 85 C. Five of 40 mismatch samples at ss_cold then take more than 20 us (project:case:delay_mismatch_cold). The test of ngspice's resistance against the coefficient stays an expected failure (project:reference:resistor_tc).
+   * - R16
+     - At rest some devices carry picoamperes (a switch that is off, the output inverters) and dummies none, so a relative 10 % check of every device cannot pass.
+     - medium
+     - The design file records each device's rest state (conducting, off or dummy) and each conducting device's branch and intended branch current. Branches are held within 10 %, off devices under 0.2 nA and dummies under 0.01 nA.
+     - ``make check-branches`` and tests/test_branches.py, with a branch just past 10 % high and low, an off device and a dummy just over their bounds, and a device missing from either side.
 
 Findings of the comparator work
 -------------------------------

@@ -60,7 +60,7 @@ The file is one object whose ``cells`` map each cell name to an object with ``ne
    * - Device ``rest``
      - conducting, off or dummy at the rest point (no carrier, OUT low); optional
    * - Device ``predicted``
-     - the sizer's predictions for the device (gm, ID, gm/ID, region); optional
+     - for a conducting device, its ``branch`` and the branch's intended current ``branch_na``, which ``make check-branches`` holds within 10 %, and later the sizer's predictions (gm, ID, gm/ID, region); optional
 
 Each net and each device is written on one line, so that a resize reads as a short diff. In the comparator, the output inverters and the hysteresis sink and switch of the X side are recorded as off, because at rest they carry only leakage, and the twelve array devices whose terminals are tied together are recorded as dummies. A test runs the tt operating point with INP 10 mV below INN and holds every conducting device above 0.5 nA, every off device below 0.2 nA and every dummy at no current. In its run (build/tests/test_rest_states_of_the_comparator/) the smallest conducting current was 1.08 nA (XHOUTA) and the largest off current 0.12 nA (XINV1P).
 

@@ -463,3 +463,198 @@ proc wurx::reach {net y} {
     dict set spines $net low [expr {min([dict get $spines $net low], $y)}]
     dict set spines $net high [expr {max([dict get $spines $net high], $y)}]
 }
+
+proc wurx::via3 {x y} {
+    square m3 $x $y 0.4
+    square m4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+# passive devices
+
+proc wurx::terminals {shapes cuts} {
+    set found {}
+    foreach cut $cuts {
+        set parts {}
+        foreach {layer shape} $shapes {
+            if {$layer in {metal1 viali} && [touches $shape $cut]} {lappend parts $shape}
+        }
+        lappend found [union $parts]
+    }
+    return $found
+}
+
+# one resistor segment from the kit's generator, with no guard ring.  Its ends
+# are a (south) and b (north), which face west and east once turned by 90.
+proc wurx::resistor {kind type l} {
+    variable devices
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
+        l $l m 1 nx 1 guard 0 full_metal 1]
+    load $cell -silent
+    save $cell
+    set shapes [readmag $cell.mag]
+
+    set all {}
+    set cuts {}
+    foreach {layer shape} $shapes {
+        if {$layer eq "checkpaint"} continue
+        lappend all $shape
+        if {$layer eq "viali"} {lappend cuts $shape}
+    }
+    if {[llength $cuts] != 2} {
+        error "$cell: expected two terminals, found [llength $cuts]"
+    }
+    set ends [lsort -real -index 1 [terminals $shapes $cuts]]
+    dict set devices $kind [dict create cell $cell size [list $type $l] \
+        bbox [union $all] core [union $all] \
+        pins [dict create a [lindex $ends 0] b [lindex $ends 1]]]
+    return $cell
+}
+
+# a MIM capacitor from the kit's generator: top is the met4 plate, bottom the
+# met3 plate and capm the capacitor layer itself
+proc wurx::capacitor {kind type w l} {
+    variable devices
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
+        w $w l $l nx 1 ny 1]
+    load $cell -silent
+    save $cell
+    set shapes [readmag $cell.mag]
+
+    set all {}
+    set layers [dict create]
+    foreach {layer shape} $shapes {
+        if {$layer eq "checkpaint"} continue
+        lappend all $shape
+        dict lappend layers $layer $shape
+    }
+    set top {}
+    foreach shape [dict get $layers metal4] {
+        if {[touches $shape [union [dict get $layers mimcapcontact]]]} {lappend top $shape}
+    }
+    dict set devices $kind [dict create cell $cell size [list $type $w $l] \
+        bbox [union $all] core [union $all] \
+        pins [dict create top [union $top] bottom [union [dict get $layers metal3]] \
+            capm [union [dict get $layers mimcap]]]]
+    return $cell
+}
+
+# resistor ladders
+
+# nets that end a ladder of rows, each found on one row only
+proc wurx::loose {rows} {
+    set count [dict create]
+    foreach row $rows {
+        foreach net $row {dict incr count $net}
+    }
+    set found {}
+    dict for {net times} $count {
+        if {$times == 1} {lappend found $net}
+    }
+    return $found
+}
+
+# a column of segments of kind turned on their sides, bottom row first, on
+# pitch.  A row is {west east}, the nets at its two ends.  Ends with the same
+# net on neighbouring rows are joined in met1, and every other end comes back
+# as {net side shape row}.
+proc wurx::ladder {kind x y pitch rows} {
+    set ends [dict create]
+    set joined {}
+    set index 0
+    foreach row $rows {
+        set placed [place $kind 90 $x [expr {$y + $index * $pitch}]]
+        set here [dict create west [list [lindex $row 0] [dict get $placed pins a]] \
+            east [list [lindex $row 1] [dict get $placed pins b]]]
+        dict for {side end} $here {
+            lassign $end net shape
+            if {$net in $joined} {
+                error "ladder: $net ends on a third row, $index"
+            }
+            if {![dict exists $ends $net]} {
+                dict set ends $net [list $side $shape $index]
+                continue
+            }
+            lassign [dict get $ends $net] other below last
+            if {$other ne $side || $last != $index - 1} {
+                error "ladder: $net ends on rows $last and $index, not side by side"
+            }
+            lassign $below x1 y1 x2 y2
+            lassign $shape u1 v1 u2 v2
+            rect m1 [expr {max($x1, $u1)}] $y1 [expr {min($x2, $u2)}] $v2
+            dict unset ends $net
+            lappend joined $net
+        }
+        incr index
+    }
+    set result {}
+    dict for {net end} $ends {
+        lappend result [list $net {*}$end]
+    }
+    return $result
+}
+
+# the channel under a ladder.  Each end drops in met2 from a via1 on its
+# segment to a track of its own, and an end on railnet drops in met1 straight
+# to the rail, which only the bottom row can do.  Ends nearer the middle take
+# the upper tracks, so that no drop crosses another net's track.  Returns the
+# rail's y.
+proc wurx::drops {ends edge middle railnet} {
+    variable stub
+    variable first
+    variable pitch
+    variable railgap
+    variable track
+    variable tracks
+
+    set routed {}
+    set slots [dict create west 0 east 0]
+    foreach end [lsort -integer -index 3 $ends] {
+        lassign $end net side shape row
+        lassign $shape x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        if {$net eq $railnet} {
+            if {$row != 0} {error "ladder: $net drops to the rail from row $row"}
+            set rail [list [expr {($x1 + $x2) / 2.0}] $y]
+            continue
+        }
+        set slot [dict get $slots $side]
+        if {$slot > 1} {error "ladder: more than two drops on the $side side"}
+        dict incr slots $side
+        if {$side eq "west"} {
+            set x [expr {$x1 + 0.45 + $slot * 0.8}]
+        } else {
+            set x [expr {$x2 - 0.45 - $slot * 0.8}]
+        }
+        lappend routed [list $net $x $y [expr {abs($x - $middle)}]]
+    }
+
+    set level 0
+    foreach item [lsort -real -index 3 $routed] {
+        lassign $item net x y
+        set target [expr {$edge - $first - $level * $pitch}]
+        via1 $x $y
+        vwire m2 $x $target $y $track
+        lappend tracks [list $net $target $x $x]
+        incr level
+    }
+    set raily [expr {$edge - [depth $level ""] - $railgap}]
+    if {[info exists rail]} {
+        lassign $rail x y
+        vwire m1 $x $raily $y $stub
+    }
+    return $raily
+}
+
+# size report, then the cell saved and written as GDS
+
+proc wurx::finish {cell root} {
+    select top cell
+    set bbox [box values]
+    set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+    set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
+    puts [format "%s: %.3f x %.3f um, %.1f um2" $cell $width $height [expr {$width * $height}]]
+    select clear
+    save $cell
+    gds write [file join $root build gds $cell.gds]
+}

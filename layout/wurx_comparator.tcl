@@ -228,13 +228,5 @@ foreach net $ports {
     incr index
 }
 
-select top cell
-set bbox [box values]
-set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
-set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
-puts [format "wurx_comparator: %.3f x %.3f um, %.1f um2" $width $height [expr {$width * $height}]]
-select clear
-
-save wurx_comparator
-gds write [file join $root build gds wurx_comparator.gds]
+wurx::finish wurx_comparator $root
 quit -noprompt

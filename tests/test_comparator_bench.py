@@ -7,13 +7,14 @@ from wurx import measure, spice
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "comparator.sp"
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
+REFERENCE = ROOT / "tests" / "cases" / "reference_standin.spice"
 FIGURES = ["trip_up_mv", "trip_down_mv", "offset_mv", "hysteresis_mv", "offset_ramp_mv", "hysteresis_ramp_mv",
-           "delay_rise_us", "delay_fall_us", "delay_us"]
+           "delay_rise_us", "delay_fall_us", "delay_us", "bias_na"]
 
 
 def standin(folder, **settings):
     params = {f"standin_{name}": value for name, value in settings.items()}
-    return spice.run_deck(DECK, spice.corner("tt"), folder, [STANDIN], params)
+    return spice.run_deck(DECK, spice.corner("tt"), folder, [STANDIN, REFERENCE], params)
 
 
 CASES = {
@@ -71,7 +72,7 @@ def test_edge_past_the_step_window_fails(run_folder, settings):
                                       dict(t_settle="80u", t_edge="120u")],
                          ids=["coarse_hold", "fine_sweep", "step_timing"])
 def test_sweep_override_keeps_the_figures(run_folder, settings):
-    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN], settings)
+    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN, REFERENCE], settings)
     assert values["trip_up_mv"] == pytest.approx(1.23, abs=0.03)
     assert values["trip_down_mv"] == pytest.approx(-0.61, abs=0.03)
     assert values["delay_us"] == pytest.approx(7, rel=0.01)
@@ -84,19 +85,36 @@ def test_trip_outside_the_sweep_fails(run_folder):
 
 def test_missing_cell_fails(run_folder):
     with pytest.raises((measure.MeasureError, spice.SimulationError)):
-        spice.run_deck(DECK, spice.corner("tt"), run_folder, [run_folder / "absent.spice"])
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [run_folder / "absent.spice", REFERENCE])
 
 
 def test_garbled_cell_fails(run_folder):
     garbled = run_folder / "garbled.spice"
     garbled.write_text(".subckt wurx_comparator VDD VSS INP INN IBIAS OUT\nXBROKEN a b sky130_fd_pr__nfet_01v8_lvt\n")
     with pytest.raises((measure.MeasureError, spice.SimulationError)):
-        spice.run_deck(DECK, spice.corner("tt"), run_folder, [garbled])
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [garbled, REFERENCE])
+
+
+@pytest.mark.parametrize("name", CASES)
+def test_every_figure_is_printed(standin_runs, name):
+    assert set(FIGURES) <= set(standin_runs[name])
+
+
+@pytest.mark.parametrize("settings, bias", [({}, 25), ({"standin_ibias": "14.6n"}, 14.6), ({"ibias": "12n"}, 12)],
+                         ids=["reference", "low_reference", "ideal"])
+def test_bias_comes_from_the_reference_unless_set(run_folder, settings, bias):
+    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN, REFERENCE], settings)
+    assert values["bias_na"] == pytest.approx(bias, rel=1e-3)
+
+
+def test_missing_reference_fails(run_folder):
+    with pytest.raises((measure.MeasureError, spice.SimulationError)):
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN])
 
 
 def test_missing_deck_fails(run_folder):
     with pytest.raises(spice.SimulationError):
-        spice.run_deck(run_folder / "absent.sp", spice.corner("tt"), run_folder, [STANDIN])
+        spice.run_deck(run_folder / "absent.sp", spice.corner("tt"), run_folder, [STANDIN, REFERENCE])
 
 
 def test_unknown_corner_fails():

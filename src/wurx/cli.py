@@ -2,13 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import generators, gmid, measure, netlist, spice
+from . import branches, generators, gmid, measure, netlist, spice
 
 
 def sim(args):
     corner = spice.corner(args.corner)
     params = dict(pair.split("=", 1) for pair in args.set)
-    cells = args.cell or [generators.FOLDER / "wurx_comparator.spice"]
+    cells = args.cell or [generators.FOLDER / f"{name}.spice" for name in ("wurx_comparator", "wurx_reference")]
     folder = Path(args.folder or spice.ROOT / "build" / "runs" / f"{Path(args.deck).stem}_{corner.name}_{args.seed or 0}")
     values = spice.run_deck(args.deck, corner, folder, cells, params, args.seed)
     for netlist in spice.read_conditions(folder)["netlists"]:
@@ -49,6 +49,12 @@ def write_netlists(args):
     print(f"path {chosen}: {', '.join(spice.shown(path) for path in written)}")
 
 
+def check_branches(args):
+    findings = branches.check(args.design, args.folder, args.corner)
+    print(branches.report(findings))
+    return 0 if all(finding.passed for finding in findings) else 1
+
+
 def write_json(args):
     text = netlist.dumps(netlist.read_spice_file(args.netlist))
     if args.out:
@@ -81,7 +87,7 @@ def main(argv=None):
     one.add_argument("deck")
     one.add_argument("--corner", default="tt")
     one.add_argument("--seed", type=int, help="a mismatch sample, 1 or more")
-    one.add_argument("--cell", action="append", help="a netlist that holds a cell of the deck; default the comparator schematic")
+    one.add_argument("--cell", action="append", help="a netlist that holds a cell of the deck; default the comparator's and the reference's")
     one.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="a deck parameter")
     one.add_argument("--folder", help="the run folder")
     one.set_defaults(action=sim)
@@ -107,6 +113,12 @@ def main(argv=None):
     generated.add_argument("--cell", action="append", help="one cell; default every cell of the design")
     generated.set_defaults(action=write_netlists)
 
+    currents = commands.add_parser("check-branches", help="hold every branch current at the rest point against the design file")
+    currents.add_argument("--design", type=Path, default=generators.DESIGN)
+    currents.add_argument("--corner", default="tt")
+    currents.add_argument("--folder", type=Path, help="the run folder; default build/branches")
+    currents.set_defaults(action=check_branches)
+
     back = commands.add_parser("json", help="read SPICE subcircuits into a typed-pin design file")
     back.add_argument("netlist")
     back.add_argument("--out", help="the file to write; default the standard output")
@@ -122,7 +134,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.action(args) or 0
-    except (spice.SimulationError, measure.MeasureError, gmid.TableError, netlist.NetlistError) as error:
+    except (spice.SimulationError, measure.MeasureError, gmid.TableError, netlist.NetlistError, branches.BranchError) as error:
         print(f"wurx: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,132 @@
+import dataclasses
+from pathlib import Path
+
+from . import generators, netlist, spice
+
+TOP = "wurx_slice"
+TOLERANCE = 0.10
+BOUNDS_NA = {"off": 0.2, "dummy": 0.01}
+
+# the sign-off gmin of 1e-10 S puts about 0.1 nA per volt on every junction, which is a tenth of the
+# smaller branches here, so the operating point of this check is taken at 1e-12 S
+GMIN = "1e-12"
+
+# the reference also has a zero-current state, so the solver starts near the running one
+NODESET = {"xreference.pg": "{vdd - 0.45}", "nbias": "0.3", "vb": "0.55", "xreference.vbd": "0.33", "det": "0.22", "ref": "0.23"}
+
+
+class BranchError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Finding:
+    where: str
+    intended: float | None
+    measured: float | None
+    passed: bool
+    note: str = ""
+
+    def line(self):
+        intended = "" if self.intended is None else f"{self.intended:9.3f}"
+        measured = "" if self.measured is None else f"{self.measured:9.3f}"
+        deviation = f"{100 * (self.measured / self.intended - 1):+7.1f} %" if self.intended and self.measured is not None else ""
+        return f"{'pass' if self.passed else 'FAIL'}  {self.where:<58} {intended:>9} {measured:>9} {deviation:>9}  {self.note}".rstrip()
+
+
+def walk(design, cell_name, path=()):
+    """(instance path, cell, device) of every MOSFET below a cell."""
+    for device in design.cells[cell_name].devices:
+        if device.type == "other":
+            yield from walk(design, device.model, path + (device.name.lower(),))
+        elif device.type in ("nmos", "pmos"):
+            yield path, design.cells[cell_name], device
+
+
+def vector(path, device):
+    return "i_" + "_".join(path + (device.name.lower(),))
+
+
+def deck(written, top=TOP):
+    """An operating-point deck of the top cell at rest that prints the drain current of every MOSFET, in nA."""
+    lines = [f"{top} at rest, drain current of every device", ".param vdd=1.2", "VDD vdd 0 {vdd}", "VRF rfin 0 0",
+             f"XTOP vdd 0 rfin out {top}", "CLOAD out 0 1p"]
+    lines.append(".nodeset " + " ".join(f"v(xtop.{node})={value}" for node, value in NODESET.items()))
+    lines += [f".option gmin={GMIN}", ".control", "op"]
+    for path, _, device in walk(written, top):
+        kind = "nfet" if device.type == "nmos" else "pfet"
+        probe = ".".join(("xtop",) + path + (device.name.lower(), f"msky130_fd_pr__{kind}_01v8_lvt"))
+        lines += [f"let {vector(path, device)} = 1e9*abs(@m.{probe}[id])", f"print {vector(path, device)}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_currents(design_path=generators.DESIGN, folder=None, corner_name="tt", netlist_path=None):
+    """{vector: nA} of every device of the built netlist at the operating point of the corner."""
+    netlist_path = Path(netlist_path or generators.FOLDER / f"{TOP}.spice")
+    written = netlist.read_spice_file(netlist_path)
+    if TOP not in written.cells:
+        raise BranchError(f"{netlist_path} holds no {TOP}")
+    folder = spice.run_folder(folder or spice.ROOT / "build" / "branches")
+    path = folder / "branches.sp"
+    path.write_text(deck(written))
+    return written, spice.run_deck(path, spice.corner(corner_name), folder, [netlist_path])
+
+
+def judge(design, written, currents, top=TOP):
+    """Findings for every branch and every off device or dummy of the design against the measured currents."""
+    findings = []
+    intended = {path + (device.name.lower(),): (cell, device) for path, cell, device in walk(design, top)}
+    measured = {path + (device.name.lower(),): vector(path, device) for path, _, device in walk(written, top)}
+
+    for key in sorted(measured.keys() - intended.keys()):
+        findings.append(Finding(f"{'.'.join(key)}", None, currents.get(measured[key]), False, "not in the design file"))
+    branches = {}
+    for key, (cell, device) in intended.items():
+        where = f"{cell.name} {'.'.join(key)}"
+        name = measured.get(key)
+        if name is None or name not in currents:
+            findings.append(Finding(where, None, None, False, "missing from the operating point"))
+            continue
+        current = currents[name]
+        if device.rest in BOUNDS_NA:
+            findings.append(Finding(where, None, current, current <= BOUNDS_NA[device.rest],
+                                    f"{device.rest}, bound {BOUNDS_NA[device.rest]} nA"))
+        elif device.rest == "conducting":
+            predicted = device.predicted or {}
+            if "branch" not in predicted or "branch_na" not in predicted:
+                findings.append(Finding(where, None, current, False, "conducting, but no intended branch current"))
+                continue
+            branch = branches.setdefault((key[:-1], cell.name, predicted["branch"]), {"intended": set(), "measured": 0.0})
+            branch["intended"].add(predicted["branch_na"])
+            branch["measured"] += current
+        else:
+            findings.append(Finding(where, None, current, False, "no rest state in the design file"))
+
+    for (path, cell, name), branch in sorted(branches.items()):
+        where = f"{cell} {'.'.join(path) + ': ' if path else ''}{name}"
+        if len(branch["intended"]) != 1:
+            findings.append(Finding(where, None, branch["measured"], False,
+                                    f"its devices give {len(branch['intended'])} intended currents"))
+            continue
+        goal = branch["intended"].pop()
+        findings.append(Finding(where, goal, branch["measured"], abs(branch["measured"] / goal - 1) <= TOLERANCE))
+    if not branches:
+        raise BranchError(f"{top} has no conducting branch to check")
+    return findings
+
+
+def check(design_path=generators.DESIGN, folder=None, corner_name="tt", netlist_path=None):
+    design = netlist.load(design_path)
+    written, currents = measure_currents(design_path, folder, corner_name, netlist_path)
+    return judge(design, written, currents)
+
+
+def report(findings):
+    lines = [f"      {'branch or device':<58} {'intended':>9} {'measured':>9} {'off by':>9}  (nA)"]
+    lines += [finding.line() for finding in findings]
+    failed = sum(not finding.passed for finding in findings)
+    lines.append(f"check-branches: {len(findings) - failed} of {len(findings)} passed, {failed} failed "
+                 f"(conducting branches within {TOLERANCE:.0%}, off devices and dummies under their bounds)")
+    return "\n".join(lines)
+

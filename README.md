@@ -24,14 +24,14 @@ Only `nfet_01v8_lvt` and `pfet_01v8_lvt` are used as transistors. Every ratio is
 
 The bias diode of 8 pfet units sets a unit current of 3.125 nA. The tail carries 32 units, the mirror load has 16 fingers a side, and the second stage is 2 units into a short nfet (W = 4.8 um, L = 1.2 um) whose small gate keeps the first-stage output fast. The hysteresis current, one third of a unit, is sunk from the side of the first stage that holds the present state, through a sink of its own on each side. The pair's body is on VDD, which keeps the pair out of triode with its inputs at 0.15 V at the fast corners while leaving at least 5 Ut across the tail with its inputs at 0.3 V at ss_cold, as the schematic tests in tests/test_comparator_proofs.py check.
 
-The figures below are those of the extracted cell in the signoff run of .ci/run on 2026-12-25, with the comparator bench's ideal 25 nA bias and the inputs around 0.3 V.
+The figures below are those of the extracted comparator and reference in a full `signoff run` of 2026-12-25, with the comparator biased by wurx_reference and its inputs placed around 0.3 V by controlled sources.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| comparator_offset | mean plus and minus 3 sigma within 6 mV | 3.71 mV | tt, 1.3 V, 40 samples |
-| comparator_delay | at most 20 us | 10.37 us (rising edge) | sf |
-| comparator_delay_fall | at most 20 us | 7.46 us | ss_cold |
-| hysteresis | printed | 2.10 to 2.15 mV | every corner |
+| comparator_offset | mean plus and minus 3 sigma within 6 mV | 3.48 mV | tt, 1.3 V, 40 samples |
+| comparator_delay | at most 20 us | 14.95 us (rising edge) | ss_cold, 14.6 nA of bias |
+| comparator_delay_fall | at most 20 us | 10.95 us | ss_cold |
+| hysteresis | printed | 2.10 to 2.35 mV | every corner |
 | wurx_comparator.area_um2 | | 5475 um2 | layout |
 
 ## Reference
@@ -47,6 +47,52 @@ The figures below are those of the extracted cell in the signoff run of .ci/run 
 The core is a beta multiplier with K = 4: a pfet mirror of two units (W = 4.8 um, L = 8.4 um) feeds a diode of 3 nfet units on one side and 12 units over a resistor of 2.08 Mohm on the other. The degenerated units sit in their own p-well with the body on their source, so the current follows n Ut ln K / R. The resistor is six res_xhigh_po_0p35 segments of 47 um, about 12 % more than the hand value of 1.86 Mohm, because the nfet's current grows about 12 % with drain voltage between the two sides, so K acts near 4.6. The comparator's bias is sunk by 3 more units under a cascode whose gate is on VB. VB is a copy of MD (3 units) under 25 segments of the same resistor, fed by one pfet unit, so DET sits at 25/6 of the core resistor's drop, a PTAT voltage that does not depend on the resistor's corner or temperature coefficient.
 
 The start-up has no pfet. A 0.2 pF MIM capacitor lifts node SU with the supply, an injector on SU pulls the pfet gate line down, and the core's current through 2 pull-down units on NBIAS then holds SU low. The pull-up is 20 off units of the same nfet with the gate on the source, so the leakage ratio that decides the rest state is a count at every corner. With sign-off's gmin the start-up starts every ramp. With a realistic gmin of 1e-15 S it does not act again within 5 ms after a collapse at ss_1v0 and ss_cold, which signoff/pending lists.
+
+### Layout
+
+layout/wurx_reference.tcl draws the cell bottom to top: the pfet mirror row (D M P V D, upright, in an n-well on VDD), the pocket of the degenerated units (two rows of D K K K K K K D in deep n-well, whose n-well ring is tied to VDD and whose p+ rails are on DEG), the core diode and bias sink row, the cascode and VB diode row, the start-up row, and the 31 resistor segments of 47 um, each a device of its own joined in series in metal 1. The start-up capacitor lies over the VB divider. The dummies at the row ends are devices of the design file (XPDUM1 and XPDUM2 on VDD, XKDUM1 to XKDUM4 on DEG, XNDUM1 and XNDUM2 on VSS). The cell measures 53.4 by 83.9 um (4,482 um2 in sign-off). The pocket has no p+ substrate ring of its own yet, which the guard-ring deck of the detector asks for.
+
+### Bounds of the output currents
+
+Own rows hold reference.ibias_na (the IBIAS sink into a copy of the comparator's bias diode) and reference.sink_na (NBIAS mirrored into a 3-unit detector sink with its drain at 0.22 V) at every corner and at -40, 27 and 85 C, with reference.running showing that the operating point is not the zero-current state. The lower bound comes from the comparator's delay and the upper one from the current budget. ngspice leaves out the xhigh_po temperature coefficient and places sign-off's gmin of 1e-10 S across every junction, so each bound is found on a silicon estimate first and carried over to the sign-off figure by the ratio of the two runs at its corner.
+
+The model card gives TC1 = -1.47e-3 - 5e-7 times the sheet resistance, -2.47e-3 per K at typical passives, -2.62e-3 at high and -2.32e-3 at low. The extracted comparator, biased by an ideal source at ss_cold, reaches a rising delay of 20 us at 11.31 nA. At ss_cold the reference gives 14.57 nA in sign-off's way, and 11.90 nA with every resistor length scaled by 1 + TC1 (T - 27) and a gmin of 1e-15 S, so the lower bound is 11.31 x 14.57 / 11.90 = 13.85 nA, set at 13.9 nA. At ff_hot with the coefficient the slice draws 475 nA. With every resistor of the reference shortened by a further factor of 0.30 the slice reaches the 1.5 uA budget with 141.8 nA at IBIAS, which scaled back by 38.62 / 44.20 gives the upper bound of 123 nA. The sink follows IBIAS within 3 % at every corner and takes the same derivation.
+
+| Step | IBIAS (nA) | Sink (nA) |
+|---|---|---|
+| 20 us rising delay at ss_cold, ideal bias, extracted comparator | 11.31 | 11.34 |
+| ss_cold, as sign-off simulates it | 14.57 | 14.67 |
+| ss_cold, coefficient applied | 12.48 | 12.51 |
+| ss_cold, coefficient applied, gmin 1e-15 S | 11.90 | 12.28 |
+| lower bound | 13.9 | 13.6 |
+| ff_hot, as sign-off simulates it | 38.62 | 37.42 |
+| ff_hot, coefficient applied (slice 475 nA) | 44.20 | 42.98 |
+| ff_hot, slice at 1.5 uA | 141.8 | 139.9 |
+| upper bound | 123 | 121 |
+
+These figures come from schematic runs of benches/reference.sp and benches/comparator.sp made while the bench was built, outside the committed tests. The lower bound clears the sign-off figure at ss_cold by only 4.8 %. With the coefficient, IBIAS at ss_cold is 0.49 of its tt value and at ff_hot 1.74 times, a wider spread than the 0.58 and 1.6 of the plan.
+
+### Temperature coefficient
+
+ngspice reads one 47 um segment as 346.45 kohm at -40, 27 and 85 C, so it applies none of the card's coefficient (tests/test_reference_bench.py holds this as an expected failure, project:reference:resistor_tc). With every length scaled by hand, the schematic gives:
+
+| Case | Length factor | IBIAS (nA) | Comparator delay, extracted (us) | Slice supply (nA) |
+|---|---|---|---|---|
+| ss_cold, -40 C | 1.1755 | 14.57 to 12.48 | 14.95 to 16.96 | 153.5 to 131.6 |
+| tt, -40 C | 1.1655 | 18.99 to 16.43 | 12.13 to 13.83 | 202.7 to 175.7 |
+| tt, 85 C | 0.8567 | 31.42 to 36.31 | 8.03 to 7.05 | 332.5 to 383.9 |
+| ff_hot, 85 C | 0.8654 | 38.62 to 44.20 | 6.22 to 5.51 | 416.3 to 475.1 |
+| fs, 85 C, 1.3 V | 0.8567 | 33.27 to 38.34 | not run | 379.8 to 432.9 |
+
+Over 40 mismatch samples at ss_cold with the coefficient applied, 5 samples take longer than 20 us (the worst 21.55 us at 10.64 nA of bias), because the reference's bias spreads with a sigma of 10 % there. No sign-off row sees this, because comparator_delay runs without samples, so signoff/pending lists it.
+
+### Supply current
+
+The reference alone draws 78.1 nA at tt, 113.7 nA at ff_hot (130.4 nA with the coefficient) and 98.4 nA at fs, 85 C, 1.3 V (113.8 nA). No pfet of the cell is off at rest. The off start-up nfets (XSUP1 to XSUP20 and XSUI) leak 0.065 nA through their channels at ff_hot and 0.012 nA at fs, 85 C, while sign-off's gmin adds 2.7 nA across their junctions, which a gmin of 1e-15 S brings to 0.006 nA.
+
+### Start-up
+
+benches/startup.sp ramps VDD from 0 over ramp_us and prints started and the IBIAS current averaged over the last 100 us before 1 ms after the ramp. started is 1 only when that average and the least value in the window are both above half the operating-point current, and the operating point is the running state. Behavioural stand-ins in tests/cases/reference_standin.spice hold the measure: a current that pulses during the ramp and falls back to zero prints 0, one settling at 0.51 of its operating value prints 1, at 0.49 prints 0, and a dip below half inside the window prints 0.
 
 ## Detector
 
@@ -93,9 +139,10 @@ The Python dependencies (numpy, scipy, optuna, jinja2, matplotlib, spicelib and 
     .venv/bin/wurx sim benches/comparator.sp --corner ss_cold
     .venv/bin/wurx sim benches/comparator.sp --corner tt --seed 3 --set cload=2p
     signoff extract signoff/wurx_slice.toml wurx_comparator
-    .venv/bin/wurx sim benches/comparator.sp --corner sf --cell build/extracted/wurx_comparator.spice
+    signoff extract signoff/wurx_slice.toml wurx_reference
+    .venv/bin/wurx sim benches/comparator.sp --corner sf --cell build/extracted/wurx_comparator.spice --cell build/extracted/wurx_reference.spice
 
-Without `--cell` the comparator netlist build/netlist/wurx_comparator.spice, written from the design file, is simulated. The third line writes the netlist that Magic extracts from the layout, with its capacitances, which the fourth line then simulates. `--seed` draws a mismatch sample from the kit's statistical models, and `--set` overrides a parameter of the deck.
+Without `--cell` the netlists build/netlist/wurx_comparator.spice and build/netlist/wurx_reference.spice, written from the design file, are simulated. The `signoff extract` lines write the netlists that Magic extracts from the layouts, with their capacitances, which the last line then simulates. `--seed` draws a mismatch sample from the kit's statistical models, and `--set` overrides a parameter of the deck.
 
 Each run goes into build/runs/DECK_CORNER_SEED/ unless `--folder` names another. The folder holds the deck as run (run.sp), the ngspice log (run.log) and conditions.json, which records the deck, the corner with its process, supply, temperature and passives, the seed, every parameter, the ngspice options and each netlist with its source (schematic, extracted with C or extracted with RC). The command prints the netlists' sources and the run folder before the figures, so a figure quoted in a document can name the run that made it.
 
@@ -108,6 +155,10 @@ design/wurx_slice.json holds each cell as a typed-pin netlist (nets with roles, 
     .venv/bin/wurx json build/netlist/wurx_comparator.spice --out build/comparator.json
 
 `wurx compare` lists every difference between two netlists, SPICE or JSON, as circuits and exits with 1 when there is one. `wurx spice` writes the plain subcircuits of a design file and `wurx json` reads SPICE back.
+
+### Branch currents
+
+`make check-branches` (`wurx check-branches`) runs the operating point of wurx_slice at tt with RFIN quiet and holds every device of the design file to its intended state. Each conducting device names its branch and the branch's intended current, and the currents of a branch's devices are summed and held within 10 %. Devices recorded as off must carry under 0.2 nA, and dummies under 0.01 nA. A device that is in the netlist but not in the design file, or the other way round, fails. The check runs at a gmin of 1e-12 S, because sign-off's 1e-10 S adds about 0.1 nA per volt on every junction, a tenth of the smallest branch. It prints one line for each branch and each off device or dummy, and exits with 1 when any fails.
 
 ### gm/ID tables
 
