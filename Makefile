@@ -6,9 +6,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3.11
 VENV := .venv
 VENV_HDL21 := .venv-hdl21
-CELLS := wurx_comparator wurx_reference
+CELLS := wurx_comparator wurx_reference wurx_detector
 
-.PHONY: all build venv tables netlists layout test check-branches signoff clean help
+.PHONY: all build venv tables netlists layout test check-branches check-guard-ring signoff clean help
 
 all: build
 
@@ -20,6 +20,7 @@ help:
 	@echo "make layout     build/gds/CELL.gds of every built cell, from its Magic script"
 	@echo "make test       all of the above, then the pytest tests"
 	@echo "make check-branches  every branch current of the slice at the tt rest point against design/wurx_slice.json"
+	@echo "make check-guard-ring  every deep n-well of build/gds/wurx_detector.gds in a closed p+ tap ring on VSS, by layout/rules/guard_ring.lydrc"
 	@echo "make signoff    all of the above, then signoff run on signoff/wurx_slice.toml"
 	@echo "make clean      remove build/"
 
@@ -62,6 +63,9 @@ test: build
 
 check-branches: netlists
 	$(VENV)/bin/wurx check-branches
+
+check-guard-ring:
+	klayout -b -r layout/rules/guard_ring.lydrc -rd gds=build/gds/wurx_detector.gds -rd top=wurx_detector
 
 signoff: build
 	signoff run signoff/wurx_slice.toml

@@ -86,8 +86,8 @@ Second review
    * - S1
      - After a 0.5 V peak carrier at ss, -40 C, DET sits about 385 mV high and only IDET (about 15 nA into 2 pF) discharges it, so DET needs about 50 us to return to REF and the middle of the next '0' reads as '1'.
      - high
-     - The detector must bound DET's rise or discharge it faster when DET is far above REF, and the specification's largest RFIN level must be stated. The pattern bench must run at that level at ss_cold.
-     - Not built yet (project:case:strong_carrier).
+     - The detector must bound DET's rise or discharge it faster when DET is far above REF, and the specification's largest RFIN level must be stated. The pattern bench must run at that level at ss_cold. A sense path on each of DET and REF (a copy of MD on VB against a 4.9 nA pfet pull-up, which turns on a drop nfet to VSS once the copy starves) was chosen after a diode nfet to VSS, a bounded switch and diodes from DET to REF all left OUT high for more than 60 us at ss_cold (D1).
+     - Characterisation runs outside the committed benches, on the extracted detector, gave OUT falling 1.1 to 4.2 us after the burst at every corner. The committed recovery bench and its row are not built yet (project:case:strong_carrier).
    * - S2
      - The delay bench timed only one edge, so a slow release could pass the 20 us row.
      - medium
@@ -114,8 +114,8 @@ Review of the changed plan
    * - R12
      - MD's body is tied to DET, so its gate-body capacitance couples the carrier onto DET and a 0.5 pF hold cut the 50 mV shift at tt to 9.55 mV, under the 10 mV row.
      - high
-     - The capacitance on DET, the comparator's input included, stays at 1.5 pF or more. The first cut holds 2 pF of MIM on DET and on REF.
-     - Not built yet (wurx_slice:spec:detector_shift, project:bench:detector).
+     - The capacitance on DET, the comparator's input included, stays at 1.5 pF or more. The detector holds 2 pF of MIM on DET and on REF, drawn as two equal 31.5 by 31.5 um capacitors over the pocket.
+     - The layout of wurx_detector, clean in drc, lvs and pex in sign-off, where lvs holds both capacitors' sizes. The shift row itself is not built yet (wurx_slice:spec:detector_shift, project:bench:detector).
    * - R13
      - A recovery bench without the comparator passed at 27.5 us where the slice with the comparator's input capacitance recovered at 40 us and OUT fell at 46.2 us.
      - medium
@@ -124,8 +124,8 @@ Review of the changed plan
    * - R14
      - With unequal sinks a 1.3 to 1.0 V step brought DET minus REF within 1 to 2 sigma of the upper trip point at ss_cold.
      - high
-     - Both sinks carry the same current (3 units each on NBIAS in the first cut) and r is the ratio of MR's fingers to MD's (4 to 3). DET and REF get equal holds.
-     - Not built yet (wurx_slice:spec:line_step). ``make check-branches`` holds both sinks to 25 nA at tt.
+     - Both sinks carry the same current (3 units each on NBIAS) and r is the ratio of MR's fingers to MD's (4 to 3). DET and REF get equal holds, and in the layout the sinks share one common-centroid row and the two p-wells of the pocket hold ten fingers each, so both nodes see the same well junction to VDD.
+     - ``make check-branches`` holds both sinks to 25 nA at tt, and lvs of wurx_detector holds the unit counts. The extracted netlist gives DET 56.3 fF and REF 59.8 fF of wiring towards VDD. The line_step row is not built yet (wurx_slice:spec:line_step).
    * - R15
      - ngspice applies no temperature coefficient to the kit's xhigh_po resistor, so sign-off sees about 0.68 of the tt reference current at ss_cold instead of about 0.58, and 1.4 times instead of 1.6 at ff_hot.
      - medium
@@ -273,3 +273,21 @@ Findings of the first cut of the reference and detector
      - medium
      - The slice's transient benches (line step, pattern, recovery) must check their settled DET against the operating point.
      - Not built yet (project:bench:line_step, project:bench:pattern).
+
+Findings of the detector layout
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - D1
+     - Without a discharge path OUT fell 86.0 us after a 100 us burst of 0.5 V peak at ss_cold (43.8 us at tt, 25.7 us at ff_hot). DET rests at 158 mV at ss_cold and 279 mV at ff_hot while the nfet threshold moves the other way, so any device gated by DET and referred to VSS changes by about three decades between those corners. A diode nfet of W = 1 um, L = 4 um from each node to VSS gave 70.6 us at ss_cold and cut the 50 mV shift by 11.9 % at ff_hot, the same of W = 4 um, L = 0.5 um gave 62.8 us and cut the 60 mV shift by 35 % at ff_hot, a switch gated by DET over two sink units gave 77.1 us, and nfet diodes from DET to REF gave 79.9 to 83.9 us, because they need DET minus REF near the threshold.
+     - high
+     - The sense path of the README's Detector section, whose turn-on is set by a copy of MD against VB and so follows MD's Vgs. Limiting its drop current to 6 sink units cut the undershoot but gave 30.7 us at ss_cold, so the drop is not limited.
+     - Characterisation runs outside the committed benches (schematic and extracted detector). Mismatch of the sense threshold and the pattern bench at 0.5 V are not run yet (project:case:strong_carrier).

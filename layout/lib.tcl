@@ -107,6 +107,16 @@ proc wurx::rail {type net x1 x2 y} {
     lappend taps [list $net $y]
 }
 
+# a closed p+ ring around a deep n-well, its lower and upper sides on the
+# spine of net
+proc wurx::guard {net x1 y1 x2 y2} {
+    variable taps
+    variable tapwidth
+    set half [expr {$tapwidth / 2.0}]
+    ring p $x1 $y1 $x2 $y2
+    lappend taps [list $net [expr {$y1 + $half}]] [list $net [expr {$y2 - $half}]]
+}
+
 # ports
 
 proc wurx::pin {net layer x1 y1 x2 y2 index} {
@@ -207,11 +217,14 @@ proc wurx::device {kind type w l} {
     return $cell
 }
 
-# orient 90 turns a cell clockwise
+# orient 90 turns a cell clockwise, 180 half round
 proc wurx::turn {orient shape} {
     lassign $shape x1 y1 x2 y2
     if {$orient == 0} {
         return $shape
+    }
+    if {$orient == 180} {
+        return [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]]
     }
     return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
 }
@@ -221,7 +234,9 @@ proc wurx::shift {shape dx dy} {
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-# place by the lower left corner of the core
+# place by the lower left corner of the core.  getcell puts the corner of a
+# cell's fixed frame, where it has one, on the box, so a turned capacitor is
+# aimed by its frame and then checked by its outline.
 proc wurx::place {kind orient x y} {
     variable devices
     set info [dict get $devices $kind]
@@ -230,10 +245,15 @@ proc wurx::place {kind orient x y} {
     set dx [expr {$x - [lindex $core 0]}]
     set dy [expr {$y - [lindex $core 1]}]
     set bbox [shift $bbox $dx $dy]
+    set frame $bbox
+    if {[dict exists $info frame]} {
+        set frame [shift [turn $orient [dict get $info frame]] $dx $dy]
+    }
 
     set left [grid [lindex $bbox 0]]
     set bottom [grid [lindex $bbox 1]]
-    box values $left $bottom $left $bottom
+    box values [grid [lindex $frame 0]] [grid [lindex $frame 1]] \
+        [grid [lindex $frame 0]] [grid [lindex $frame 1]]
     set instance [getcell [dict get $info cell] $orient]
     select cell $instance
     set placed [box values]
@@ -384,7 +404,7 @@ proc wurx::band {x y gap margin entries below above} {
     set highrail [channel $uppins up $top $upnet]
 
     set half [expr {$tapwidth / 2.0}]
-    set result [dict create left $x right $right bottom $y outline [union $outline]]
+    set result [dict create left $x right $right bottom $y outline [union $outline] pins $pins]
     set upper [expr {$top + [depth [llength [nets $entries up $upnet]] $upnet]}]
     if {$downnet ne ""} {
         rail [lindex $below 0] $downnet [expr {$x - $margin}] [expr {$right + $margin}] $lowrail
@@ -511,8 +531,26 @@ proc wurx::resistor {kind type l} {
     return $cell
 }
 
+# the FIXED_BBOX of a saved cell in um, or an empty list
+proc wurx::frame {path} {
+    set scale 0.01
+    set frame {}
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set frame [list [expr {$a * $scale}] [expr {$b * $scale}] \
+                [expr {$c * $scale}] [expr {$d * $scale}]]
+        }
+    }
+    close $handle
+    return $frame
+}
+
 # a MIM capacitor from the kit's generator: top is the met4 plate, bottom the
-# met3 plate and capm the capacitor layer itself
+# met3 plate, strip the met4 over the bottom plate's via3 column on the east
+# side, and capm the capacitor layer itself
 proc wurx::capacitor {kind type w l} {
     variable devices
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
@@ -529,13 +567,21 @@ proc wurx::capacitor {kind type w l} {
         dict lappend layers $layer $shape
     }
     set top {}
+    set strip {}
     foreach shape [dict get $layers metal4] {
-        if {[touches $shape [union [dict get $layers mimcapcontact]]]} {lappend top $shape}
+        if {[touches $shape [union [dict get $layers mimcapcontact]]]} {
+            lappend top $shape
+        } else {
+            lappend strip $shape
+        }
     }
-    dict set devices $kind [dict create cell $cell size [list $type $w $l] \
+    set info [dict create cell $cell size [list $type $w $l] \
         bbox [union $all] core [union $all] \
         pins [dict create top [union $top] bottom [union [dict get $layers metal3]] \
-            capm [union [dict get $layers mimcap]]]]
+            strip [union $strip] capm [union [dict get $layers mimcap]]]]
+    set frame [frame $cell.mag]
+    if {[llength $frame] == 4} {dict set info frame $frame}
+    dict set devices $kind $info
     return $cell
 }
 
@@ -658,3 +704,59 @@ proc wurx::finish {cell root} {
     save $cell
     gds write [file join $root build gds $cell.gds]
 }
+
+# scripts
+
+# a cell's own folder under build/mag, emptied of old cells, with every unit
+# device of the script's kinds generated there.  load would otherwise read the
+# last saved cell instead of starting an empty one.
+proc wurx::start {cell} {
+    global kinds
+    set root [pwd]
+    set work [file join $root build mag $cell]
+    file mkdir $work [file join $root build gds]
+    cd $work
+    foreach old [glob -nocomplain *.mag] {file delete $old}
+    units internal
+    snap internal
+    dict for {kind spec} $kinds {
+        device $kind {*}$spec
+    }
+    return $root
+}
+
+# the band entries of a floor line, from the script's groups and lines.  A
+# script without lines has one group to a line, named as the group.
+proc wurx::entries {line} {
+    global groups lines group_gap
+    set names [list $line]
+    if {[info exists lines]} {set names [dict get $lines $line]}
+    set list {}
+    foreach name $names {
+        if {[llength $list] > 0} {lappend list [list space $group_gap]}
+        set group [dict get $groups $name]
+        set roles [dict get $group roles]
+        foreach letter [split [dict get $group pattern] ""] {
+            lassign [dict get $roles $letter] kind drain gate source
+            lappend list [list $kind [dict get $group orient] $drain $gate $source]
+        }
+    }
+    return $list
+}
+
+proc wurx::span {line} {
+    global gap
+    variable devices
+    set width [expr {-$gap}]
+    foreach entry [entries $line] {
+        lassign $entry kind orient
+        if {$kind eq "space"} {
+            set width [expr {$width + $orient}]
+            continue
+        }
+        lassign [turn $orient [dict get $devices $kind core]] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+    }
+    return $width
+}
+

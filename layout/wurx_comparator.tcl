@@ -121,43 +121,13 @@ dict for {kind spec} $kinds {
 
 load wurx_comparator -silent
 
-proc entries {line} {
-    global groups lines group_gap
-    set list {}
-    foreach name [dict get $lines $line] {
-        if {[llength $list] > 0} {lappend list [list space $group_gap]}
-        set group [dict get $groups $name]
-        set roles [dict get $group roles]
-        foreach letter [split [dict get $group pattern] ""] {
-            lassign [dict get $roles $letter] kind drain gate source
-            lappend list [list $kind [dict get $group orient] $drain $gate $source]
-        }
-    }
-    return $list
-}
-
-proc span {line} {
-    global gap
-    set width [expr {-$gap}]
-    foreach entry [entries $line] {
-        lassign $entry kind orient
-        if {$kind eq "space"} {
-            set width [expr {$width + $orient}]
-            continue
-        }
-        lassign [wurx::turn $orient [dict get $wurx::devices $kind core]] x1 y1 x2 y2
-        set width [expr {$width + $x2 - $x1 + $gap}]
-    }
-    return $width
-}
-
 set widest 0
 foreach line [dict keys $lines] {
-    set widest [expr {max($widest, [span $line])}]
+    set widest [expr {max($widest, [wurx::span $line])}]
 }
 proc left {line} {
     global widest
-    return [expr {($widest - [span $line]) / 2.0}]
+    return [expr {($widest - [wurx::span $line]) / 2.0}]
 }
 
 # rows
@@ -176,7 +146,7 @@ foreach stack $stacks {
         set below [expr {$name eq $first ? [list $type $net] : {}}]
         set railed [expr {$kind in {ring railed} || $name eq $last}]
         set above [expr {$railed ? [list $type $net] : {}}]
-        set band [wurx::band [left $name] $y $gap $edge [entries $name] $below $above]
+        set band [wurx::band [left $name] $y $gap $edge [wurx::entries $name] $below $above]
         lappend stacked $band
         set y [dict get $band top]
     }

@@ -77,66 +77,31 @@ set rung_pitch 0.83
 set ladder_margin 1.0
 
 # the pocket's ring, from the inside: clearance to the n-well, n-well width,
-# and how far the deep n-well runs under the n-well
+# how far the deep n-well runs under the n-well, and the space from the
+# n-well to the guard ring
 set pocket_clearance 0.4
 set ring_width 1.6
 set deep_overlap 1.2
+set guard_clearance 0.4
 
 source [file join [file dirname [info script]] lib.tcl]
 
-# output folders.  The cell builds in a folder of its own, because the
-# comparator's script clears every .mag file in build/mag.
-set root [pwd]
-set work [file join $root build mag wurx_reference]
-file mkdir $work [file join $root build gds]
-cd $work
-
-# old cells are removed first, because load would otherwise read the last
-# wurx_reference.mag instead of starting an empty cell.
-foreach old [glob -nocomplain *.mag] {file delete $old}
-units internal
-snap internal
-
-# unit devices
-dict for {kind spec} $kinds {
-    wurx::device $kind {*}$spec
-}
+# the cell builds in a folder of its own, because the comparator's script
+# clears every .mag file in build/mag
+set root [wurx::start wurx_reference]
 wurx::resistor rung res_xhigh_po_0p35 47
 wurx::capacitor startup_cap cap_mim_m3_1 10 10
 
 load wurx_reference -silent
 
-proc entries {name} {
-    global groups
-    set list {}
-    set group [dict get $groups $name]
-    set roles [dict get $group roles]
-    foreach letter [split [dict get $group pattern] ""] {
-        lassign [dict get $roles $letter] kind drain gate source
-        lappend list [list $kind [dict get $group orient] $drain $gate $source]
-    }
-    return $list
-}
-
-proc span {name} {
-    global gap
-    set width [expr {-$gap}]
-    foreach entry [entries $name] {
-        lassign $entry kind orient
-        lassign [wurx::turn $orient [dict get $wurx::devices $kind core]] x1 y1 x2 y2
-        set width [expr {$width + $x2 - $x1 + $gap}]
-    }
-    return $width
-}
-
 set widest 0
 foreach name [dict keys $groups] {
-    set widest [expr {max($widest, [span $name])}]
+    set widest [expr {max($widest, [wurx::span $name])}]
 }
 set middle [expr {$widest / 2.0}]
 proc left {name} {
     global middle
-    return [expr {$middle - [span $name] / 2.0}]
+    return [expr {$middle - [wurx::span $name] / 2.0}]
 }
 
 # rail extent of a stack
@@ -146,34 +111,45 @@ proc extent {names} {
     set high -1e9
     foreach name $names {
         set low [expr {min($low, [left $name] - $margin)}]
-        set high [expr {max($high, [left $name] + [span $name] + $margin)}]
+        set high [expr {max($high, [left $name] + [wurx::span $name] + $margin)}]
     }
     return [list $low $high]
 }
 
 # the pmos n-well and the pocket's ring are drawn to the same sides, so they
-# merge into one well and no other n-well comes within 4.5 um of the deep n-well
+# merge into one well and no other n-well comes within 4.5 um of the deep
+# n-well.  The guard ring on VSS therefore runs round both, its lower side
+# under the pmos n-well and its upper side on the first substrate rail.
 set reach [expr {$pocket_clearance + $ring_width}]
 lassign [extent {mirror}] low high
 lassign [extent {degenerated_1 degenerated_2}] inner_low inner_high
 set well_left [expr {min($low - $well_margin, $inner_low - $reach)}]
 set well_right [expr {max($high + $well_margin, $inner_high + $reach)}]
 
+set guard_left [expr {$well_left - $guard_clearance - $wurx::tapwidth}]
+set guard_right [expr {$well_right + $guard_clearance + $wurx::tapwidth}]
+
 # rows
 set bands {}
-set y 0
+set y [expr {$wurx::tapwidth + $guard_clearance}]
 foreach stack $stacks {
     lassign $stack type net names kind
     switch $kind {
-        well {set y [expr {$y + $well_margin}]}
+        well {
+            set well_bottom $y
+            set y [expr {$y + $well_margin}]
+        }
         pocket {set y [expr {$y + $reach}]}
-        substrate {set y [expr {$y + $pocket_clearance}]}
+        substrate {
+            set y [expr {$y + $guard_clearance}]
+            wurx::guard VSS $guard_left 0 $guard_right [expr {$y + $wurx::tapwidth}]
+        }
     }
     set bottom $y
     set first [lindex $names 0]
     foreach name $names {
         set below [expr {$name eq $first ? [list $type $net] : {}}]
-        set band [wurx::band [left $name] $y $gap $margin [entries $name] $below [list $type $net]]
+        set band [wurx::band [left $name] $y $gap $margin [wurx::entries $name] $below [list $type $net]]
         lappend bands $band
         # the next row shares this row's upper rail
         set y [expr {[dict get $band top] - $wurx::tapwidth}]
@@ -182,7 +158,7 @@ foreach stack $stacks {
 
     if {$kind eq "well"} {
         set y [expr {$y + $well_margin}]
-        wurx::rect nwell $well_left 0 $well_right $y
+        wurx::rect nwell $well_left $well_bottom $well_right $y
     } elseif {$kind eq "pocket"} {
         set outer_bottom [expr {$bottom - $reach}]
         set outer_top [expr {$y + $reach}]

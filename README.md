@@ -5,8 +5,8 @@ The project designs the detector-comparator slice of a 433 MHz OOK wake-up recei
 | Cell | Contents | State |
 |---|---|---|
 | `wurx_comparator` | Continuous-time comparator with hysteresis, PMOS input pair, NMOS mirror load, common-source second stage and two output inverters | schematic, layout and bench |
-| `wurx_reference` | Beta-multiplier current reference with start-up and bias mirrors | first-cut schematic |
-| `wurx_detector` | Self-mixing NMOS envelope detector and its replica in deep n-well | first-cut schematic |
+| `wurx_reference` | Beta-multiplier current reference with start-up and bias mirrors | schematic, layout and benches, signed off |
+| `wurx_detector` | Self-mixing NMOS envelope detector and its replica in deep n-well, with a discharge path on each | schematic and layout, clean in drc, lvs and pex; no bench yet |
 | `wurx_slice` | The three cells placed and routed, with the top-level pins | schematic |
 
 Only `nfet_01v8_lvt` and `pfet_01v8_lvt` are used as transistors. Every ratio is a count of identical unit devices, written as repeated instances. The specification is signoff/wurx_slice.limits.toml, a copy of the locked file, and signoff/pending lists every row that is not met and every part that is not built yet.
@@ -50,7 +50,7 @@ The start-up has no pfet. A 0.2 pF MIM capacitor lifts node SU with the supply, 
 
 ### Layout
 
-layout/wurx_reference.tcl draws the cell bottom to top: the pfet mirror row (D M P V D, upright, in an n-well on VDD), the pocket of the degenerated units (two rows of D K K K K K K D in deep n-well, whose n-well ring is tied to VDD and whose p+ rails are on DEG), the core diode and bias sink row, the cascode and VB diode row, the start-up row, and the 31 resistor segments of 47 um, each a device of its own joined in series in metal 1. The start-up capacitor lies over the VB divider. The dummies at the row ends are devices of the design file (XPDUM1 and XPDUM2 on VDD, XKDUM1 to XKDUM4 on DEG, XNDUM1 and XNDUM2 on VSS). The cell measures 53.4 by 83.9 um (4,482 um2 in sign-off). The pocket has no p+ substrate ring of its own yet, which the guard-ring deck of the detector asks for.
+layout/wurx_reference.tcl draws the cell bottom to top: the pfet mirror row (D M P V D, upright, in an n-well on VDD), the pocket of the degenerated units (two rows of D K K K K K K D in deep n-well, whose n-well ring is tied to VDD and whose p+ rails are on DEG), the core diode and bias sink row, the cascode and VB diode row, the start-up row, and the 31 resistor segments of 47 um, each a device of its own joined in series in metal 1. The start-up capacitor lies over the VB divider. The dummies at the row ends are devices of the design file (XPDUM1 and XPDUM2 on VDD, XKDUM1 to XKDUM4 on DEG, XNDUM1 and XNDUM2 on VSS). A closed p+ substrate ring on VSS, 0.4 um outside the n-well, runs round the pocket and the pfet mirror's n-well, which merges with the pocket's ring, and its upper side is the VSS rail under the diode row. The cell measures 53.4 by 84.9 um (4,536.6 um2 in sign-off).
 
 ### Bounds of the output currents
 
@@ -98,7 +98,7 @@ benches/startup.sp ramps VDD from 0 over ramp_us and prints started and the IBIA
 
 | Pin | Direction | Description |
 |---|---|---|
-| VDD | supply | drains of MD and MR |
+| VDD | supply | drains of MD and MR, and the sense pull-ups |
 | VSS | ground | |
 | RFIN | input | RF input, coupled onto MD's gate by 2 pF |
 | VB | bias | from the reference |
@@ -108,16 +108,32 @@ benches/startup.sp ramps VDD from 0 over ramp_us and prints started and the IBIA
 
 MD (3 units) and MR (4 units) are nfet_01v8_lvt of W = 3.2 um and L = 4.2 um with the body on the source, which places each in its own p-well in deep n-well in the layout. Each is pulled down by an equal sink of 3 units on NBIAS (W = 4.8 um, L = 2.8 um) and held by a 2 pF MIM capacitor, so REF sits n Ut ln (4/3) above DET at rest. Both gates are fed from VB through 12 resistor segments (4.16 Mohm), and MR's gate has a 2 pF capacitor to VSS that matches MD's coupling capacitor, so a supply step reaches both gates alike.
 
-At the schematic level the first cut gives the figures below at each corner of the specification, from the runs of tests/test_first_cut.py in build/tests/first_cut/, with the comparator attached and biased by the reference.
+### Discharge path
+
+A strong carrier lifts DET far above its rest level, and the sinks alone discharge the hold capacitor too slowly (S1 of the design review table). Each of DET and REF therefore carries a sense path. A copy of MD (4 units, gate on VB, body and source on DET) works against a pfet pull-up of about 4.9 nA at node PZD. At rest the copy takes the whole pull-up current and holds PZD a few millivolts above DET. Once DET rises far enough above rest that VB minus DET can no longer carry that current through the copy, PZD rises towards VDD and turns on a drop nfet (W = 0.42 um, L = 20 um) from DET to VSS. The turn-on is set by the copy's Vgs against MD's, so it follows MD across process, supply and temperature. REF has the same path (copy on VB, node PZR, its own drop nfet), so both nodes see the same rest current and the same junctions. The pull-ups mirror a pfet diode of 2 units (W = 1 um, L = 6 um) fed by one sink unit on NBIAS, The pull-up current replaces part of MD's and MR's current, so the path adds only its bias branch, about 10 nA at tt, to the supply current.
+
+The copies' current enters DET and REF alike, so MD and MR carry about 20 nA instead of 25 nA. DET rises by 6 to 9 mV over the corners, and DET minus REF moves by at most 0.5 mV (at ff_hot). Every branch of the path is held by `make check-branches`, and the drop nfets are held off (under 0.2 nA) at rest.
+
+The recovery after a 100 us burst of 0.5 V peak at 43.3 MHz was measured in a characterisation run of the slice (reference, detector and comparator, 1 pF on OUT) that is not part of the committed benches. The figure is the time from the burst's end until OUT falls. On the extracted detector, taken from the sign-off run of this layout, OUT falls after 1.8 us at tt, 3.3 us at ss_1v0, 4.2 us at ss_cold, 1.1 us at ff_hot, 2.5 us at sf and 2.9 us at fs, against 25.7 to 86.0 us without the path. After the burst DET undershoots its rest level by 60 to 97 mV, and 45 us after the burst DET minus REF is back within 0.5 mV of its rest value at every corner. In characterisation runs on the schematic with the same path, the shift of a 50 mV and a 60 mV burst changes by -2.9 to +3.2 %, and OUT ends every such burst in the state it has without the path. The strong-carrier row on the extracted cells belongs to the detector bench, which is not built yet (signoff/pending).
+
+### Layout
+
+layout/wurx_detector.tcl draws the cell bottom to top: the sink row (D A B B S A A B D, upright, with A on DET, B on REF, S the sense bias sink and D dummies on VSS), the two drop nfets, the deep n-well pocket, the sense pull-ups, and the two gate resistor ladders of 12 segments of 47 um each. The pocket holds two isolated p-wells of ten fingers each (D C C M M M C C D D on DET and D C C R R R R C C D on REF, lying on their side, with C the sense copies), so DET and REF see the same well junction and the same drain overlap towards VDD. An n-well ring with n+ taps on VDD surrounds the pocket and a bar between the two p-wells carries the VDD taps of the lower one. The pull-ups (D U B B V D) sit in an n-well joined to the ring's upper side. A closed p+ tap ring on VSS, 0.4 um outside the n-well, encloses the pocket and the pull-ups, and its lower side is the upper VSS rail of the drop row. The four MIM capacitors of 31.5 by 31.5 um lie over the devices in two columns, the hold capacitors over the pocket and the coupling capacitor and MR's gate capacitor over the ladders, with RFIN on the coupling capacitor's bottom plate. Every net reaches a met3 spine between the two columns, and the ports are labelled at the top of their spines (RFIN in met4 on the coupling capacitor).
+
+The cell measures 77.4 by 72.2 um (5,591.8 um2 in sign-off). In the extracted netlist of that run DET and REF each carry about 192 fF of wiring, 56.3 fF and 59.8 fF of it towards VDD. Magic's extraction in sign-off draws no device for the p-well to deep n-well junction, so the schematic has none. The layout's guard ring is checked by the project's own deck (doc/guard_ring.rst).
+
+### Operating point
+
+At the schematic level the detector gives the figures below at each corner of the specification, with the discharge path, from the runs of tests/test_first_cut.py in build/tests/first_cut/, with the comparator attached and biased by the reference.
 
 | Corner | Core (nA) | DET (V) | REF (V) | Comparator tail (mV) | Start-up branch (nA) | Slice supply (nA) |
 |---|---|---|---|---|---|---|
-| tt | 25.4 | 0.224 | 0.234 | 517 | 0.001 | 270 |
-| ss_1v0 | 23.4 | 0.206 | 0.216 | 306 | 0.001 | 242 |
-| ss_cold | 15.4 | 0.158 | 0.167 | 246 | 0.000 | 154 |
-| ff_hot | 37.4 | 0.279 | 0.291 | 699 | 0.065 | 416 |
-| sf | 23.4 | 0.205 | 0.215 | 263 | 0.004 | 242 |
-| fs | 24.9 | 0.219 | 0.229 | 473 | 0.000 | 266 |
+| tt | 25.4 | 0.232 | 0.242 | 511 | 0.001 | 280 |
+| ss_1v0 | 23.4 | 0.213 | 0.223 | 300 | 0.001 | 251 |
+| ss_cold | 15.4 | 0.164 | 0.172 | 241 | 0.000 | 159 |
+| ff_hot | 37.4 | 0.288 | 0.299 | 692 | 0.065 | 433 |
+| sf | 23.4 | 0.212 | 0.222 | 258 | 0.004 | 251 |
+| fs | 24.9 | 0.227 | 0.237 | 467 | 0.000 | 275 |
 
 Every corner started from a 1 us and from a 1 ms supply ramp. ngspice leaves out the resistor's temperature coefficient, so the silicon current would be lower at ss_cold and higher at ff_hot than these figures.
 
@@ -160,6 +176,10 @@ design/wurx_slice.json holds each cell as a typed-pin netlist (nets with roles, 
 
 `make check-branches` (`wurx check-branches`) runs the operating point of wurx_slice at tt with RFIN quiet and holds every device of the design file to its intended state. Each conducting device names its branch and the branch's intended current, and the currents of a branch's devices are summed and held within 10 %. Devices recorded as off must carry under 0.2 nA, and dummies under 0.01 nA. A device that is in the netlist but not in the design file, or the other way round, fails. The check runs at a gmin of 1e-12 S, because sign-off's 1e-10 S adds about 0.1 nA per volt on every junction, a tenth of the smallest branch. It prints one line for each branch and each off device or dummy, and exits with 1 when any fails.
 
+### Guard ring
+
+`make check-guard-ring` runs the project's KLayout deck layout/rules/guard_ring.lydrc on build/gds/wurx_detector.gds and exits with 1 when a deep n-well of the cell lacks a closed p+ tap ring on VSS of the stated width and clearance. RC extraction and LVS cannot see the ring, so the deck stands beside sign-off. doc/guard_ring.rst gives the rule, and the tests also run the deck on the built wurx_reference.
+
 ### gm/ID tables
 
 `make tables` (or `wurx tables`) sweeps nfet_01v8_lvt and pfet_01v8_lvt at the five process corners and writes build/gmid/DEVICE_CORNER.npz, with a plot of gm/ID against current density at tt. The tables are described in doc/gmid.rst.
@@ -172,7 +192,7 @@ design/wurx_slice.json holds each cell as a typed-pin netlist (nets with roles, 
 | design/ | the design file wurx_slice.json |
 | generators/ | the hdl21 generators and their requirements |
 | benches/ | ngspice testbenches, shared by signoff and the tool |
-| layout/ | Magic Tcl scripts, one per cell, and a small Tcl library |
+| layout/ | Magic Tcl scripts, one per cell, a small Tcl library, and rules/ with the project's own KLayout deck for the guard ring |
 | signoff/ | the sign-off configuration, the copied limits file and pending |
-| doc/ | the design review table, and the descriptions of the gm/ID tables and of the netlist format |
+| doc/ | the design review table, and the descriptions of the gm/ID tables, of the netlist format and of the guard-ring deck |
 | tests/ | pytest tests, cases/ for inputs written here, fixtures/ for files copied from elsewhere and faults/ for planted patches |
