@@ -209,9 +209,10 @@ def test_sink_pin_agrees_with_the_detector_sink(reference, first_cut, name):
 
 @pytest.mark.parametrize("name", CORNERS)
 def test_supply_current_agrees_with_the_first_cut(reference, first_cut, name):
-    # the cells' supply less the detector's sinks, which carry the current that MD and MR draw from VDD
+    # the cells' supply less the detector's sinks, which carry the current that MD, MR and the sense
+    # pull-ups draw from VDD, and less the sense bias branch
     cut = first_cut[name]
-    expected = cut["idd_cells_na"] - cut["sink_det_na"] - cut["sink_ref_na"]
+    expected = cut["idd_cells_na"] - cut["sink_det_na"] - cut["sink_ref_na"] - cut["sense_bias_na"]
     assert measure.agree_fraction(at_rest(reference, name)["idd_na"], expected, 0.02)
 
 

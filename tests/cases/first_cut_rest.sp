@@ -21,6 +21,7 @@ let core_na = 1e9*abs(@m.xref.xpm1.msky130_fd_pr__pfet_01v8_lvt[id])
 let ibias_na = 1e9*(@m.xref.xib1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xref.xib2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xref.xib3.msky130_fd_pr__nfet_01v8_lvt[id])
 let sink_det_na = 1e9*(@m.xdet.xsd1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xsd2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xsd3.msky130_fd_pr__nfet_01v8_lvt[id])
 let sink_ref_na = 1e9*(@m.xdet.xsr1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xsr2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdet.xsr3.msky130_fd_pr__nfet_01v8_lvt[id])
+let sense_bias_na = 1e9*@m.xdet.xsb1.msky130_fd_pr__nfet_01v8_lvt[id]
 let vb_branch_na = 1e9*abs(@m.xref.xvbp1.msky130_fd_pr__pfet_01v8_lvt[id])
 let startup_na = 1e9*(20*abs(@m.xref.xsup1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xref.xsui.msky130_fd_pr__nfet_01v8_lvt[id]))
 let idd_cells_na = -1e9*i(vddrd)
@@ -32,7 +33,7 @@ let det_v = v(det)
 let ref_v = v(ref)
 let tail_v = v(vdd_cmp) - v(xcmp.tail)
 
-print core_na ibias_na sink_det_na sink_ref_na vb_branch_na startup_na idd_cells_na idd_slice_na
+print core_na ibias_na sink_det_na sink_ref_na sense_bias_na vb_branch_na startup_na idd_cells_na idd_slice_na
 print vb_v det_v ref_v tail_v
 .endc
 .end
