@@ -1,5 +1,5 @@
-wurx_comparator testbench: trip points, hysteresis, offset and delay into the rated load
-.param vdd=1.2 vcm=0.3 ibias=0 cload=1p
+wurx_comparator testbench: trip points, hysteresis, offset and delay into the rated load, around the REF of wurx_detector
+.param vdd=1.2 vcm=0 ibias=0 cload=1p
 .param mode=0 rest=-60m approach=1u first=-60m step=1m hold=200u levels=120 max_step=20u
 .param fine_approach=2m fine_step=50u fine_hold=500u fine_levels=80 fine_max_step=50u
 .param fine_rest_margin=5m fine_start_margin=2.5m
@@ -8,21 +8,25 @@ wurx_comparator testbench: trip points, hysteresis, offset and delay into the ra
 
 .options method=gear
 
-* supply and common mode
+* supply
 VDD vdd 0 {vdd}
-VCM cm 0 {vcm}
 EHALF half 0 vdd 0 0.5
 
-* bias from wurx_reference, with VB and NBIAS left open because they carry no DC load in the slice.
-* A positive ibias replaces it by an ideal source for bias sweeps, and the reference's pin is then
-* left on 1 Tohm.
+* bias from wurx_reference. A positive ibias replaces it by an ideal source for bias sweeps, and the
+* reference's pin is then left on 1 Tohm.
 XREF vdd 0 reference vb nbias wurx_reference
 RREF reference ibias {ibias > 0 ? 1e12 : 1}
 IBIAS ibias 0 {ibias}
 VBIAS bias ibias 0
 
+* common mode
+* the comparator's inputs hang on controlled sources, so REF carries no load of the comparator here.
+* A positive vcm places the common mode at vcm instead, for runs at the ends of the input range.
+VCM fixed 0 {vcm}
+ECM cm fixed ref 0 {vcm > 0 ? 0 : 1}
+
 * the reference also has a zero-current state
-.nodeset v(nbias)=0.3 v(vb)=0.55
+.nodeset v(nbias)=0.3 v(vb)=0.55 v(det)=0.22 v(ref)=0.23
 
 * differential input: mode 0 is a stepped sweep up and back down, mode 1 a triangular ramp,
 * mode 2 a level that the pulse below lifts for t_edge
@@ -40,6 +44,12 @@ EINN inn cm vin 0 -0.5
 XDUT vdd 0 inp inn bias out wurx_comparator
 CLOAD out 0 {cload}
 
+* detector at rest, as wired in wurx_slice
+* it is placed after the comparator so that a seed draws the comparator's mismatch as it did without
+* the detector, whatever the detector holds.
+XDET vdd 0 rfin vb nbias det ref wurx_detector
+VRF rfin 0 0
+
 * sweep values for the control section
 .csparam approach={approach} first={first} step={step} hold={hold} levels={levels} max_step={max_step}
 .csparam fine_approach={fine_approach} fine_step={fine_step} fine_hold={fine_hold} fine_levels={fine_levels}
@@ -52,7 +62,9 @@ set noaskquit
 * bias at rest, passed on as a variable because the transients start new plots
 op
 let bias_na = 1e9*i(vbias)
+let cm_op = v(cm)
 set bias = "$&bias_na"
+set common = "$&cm_op"
 
 * reset evaluates the .csparam vectors again, so the coarse ones are read only before the first
 * alterparam.
@@ -64,6 +76,10 @@ let coarse_stop = approach + hold*(2*levels + 1)
 tran 1u $&coarse_stop 0 $&max_step
 meas tran t_up when v(out)=v(half) rise=1
 meas tran t_down when v(out)=v(half) fall=1
+meas tran cm_high max v(cm)
+meas tran cm_low min v(cm)
+let drift = 1000*max(cm_high - $common, $common - cm_low)
+set cm_drift = "$&drift"
 let level_up = first + step*(levels - abs(floor((t_up - approach + max_step)/hold) - levels))
 let level_down = first + step*(levels - abs(floor((t_down - approach + max_step)/hold) - levels))
 set coarse_up = "$&level_up"
@@ -148,9 +164,11 @@ let delay_rise_us = 1e6*(t_rise - t_settle)
 let delay_fall_us = 1e6*(t_fall - t_settle - t_edge)
 let delay_us = max(delay_rise_us, delay_fall_us)
 let bias_na = $bias
+let cm_v = $common
+let cm_drift_mv = $cm_drift
 print trip_up_mv trip_down_mv offset_mv hysteresis_mv
 print offset_ramp_mv hysteresis_ramp_mv
 print delay_rise_us delay_fall_us delay_us
-print bias_na
+print bias_na cm_v cm_drift_mv
 .endc
 .end

@@ -19,12 +19,12 @@ First review
      - A carrier read from a point file with linear interpolation keeps about 0.74 of the carrier's mean square at 0.5 ns spacing, and at the default reltol the solver aliases even an analytic carrier, so the 50 mV shift reads 0.5 to 2 times its value.
      - high
      - The carrier is an analytic sine gated by a PWL envelope, with reltol of 2e-4 or less and a maximum step below one carrier period.
-     - Not built yet (project:bench:detector, project:proof:carrier_accuracy).
+     - test_shift_agrees_with_the_fixed_step_sine holds the shift of benches/detector.sp at tt within 3 % of a sine stepped at 0.05 ns (schematic, on a 6 us burst, 9.746 against 9.744 mV). The bench steps at most 0.25 ns, because 0.5 to 2 ns read 3.7 to 5.6 % high on a 3 us burst.
    * - R2
      - 93 pattern runs at 433 MHz take 50 to 65 minutes on eight cores, and a shift read at one instant of DET is off by 8 to 15 % because of the carrier ripple.
      - high
      - The pattern bench runs on a 43.3 MHz carrier, every DET or REF figure averages whole carrier cycles, and the carrier_scaling row holds the scaled shift within 3 % of the 433 MHz shift.
-     - Not built yet (wurx_slice:spec:carrier_scaling, project:proof:check_carrier).
+     - The carrier_scaling row runs benches/detector.sp on the extracted cells at every corner (0.33 to 0.40 %), and the deck refuses a window that is not a whole number of cycles of both carriers. make check-carrier is not built yet (project:proof:check_carrier).
    * - R3
      - With good margins all 40 yield samples print decoded = 1, and signoff refuses a sampled row whose samples all print the same.
      - high
@@ -43,8 +43,8 @@ First review
    * - R6
      - With VB from two diodes DET sits at 0.40 to 0.45 V at ss, -40 C and 1.0 V, and the comparator's PMOS tail is starved.
      - high
-     - The pair's fingers are W = 12 um, L = 5 um, which leaves 120 mV across the tail at ss_cold with the inputs at 0.3 V, and its body is on VDD (see C4). The comparator bench places its inputs at 0.3 V, the top of the DET range.
-     - test_tail_keeps_five_thermal_voltages_at_the_top_of_the_input_range (schematic, ss_cold, ss_1v0, sf, fs), and the comparator_delay and comparator_offset rows in signoff. The bench that takes its bias and common mode from the slice is not built yet (project:bench:comparator_bias).
+     - The pair's fingers are W = 12 um, L = 5 um, which leaves 120 mV across the tail at ss_cold with the inputs at 0.3 V, and its body is on VDD (see C4). The comparator bench places its inputs around the REF of wurx_detector at rest, from 0.172 V at ss_cold to 0.299 V at ff_hot, and a set vcm places them at the ends of the range.
+     - test_tail_keeps_five_thermal_voltages_at_the_top_of_the_input_range (schematic, ss_cold, ss_1v0, sf, fs), and the comparator_delay and comparator_offset rows in signoff. test_common_mode_is_ref_at_the_operating_point holds the bench's common mode to REF at tt within 1 mV.
    * - R7
      - The worst corner is near 0.5 uA, so doubling the reference's output mirror cannot fail the 1.5 uA row.
      - medium
@@ -87,7 +87,7 @@ Second review
      - After a 0.5 V peak carrier at ss, -40 C, DET sits about 385 mV high and only IDET (about 15 nA into 2 pF) discharges it, so DET needs about 50 us to return to REF and the middle of the next '0' reads as '1'.
      - high
      - The detector must bound DET's rise or discharge it faster when DET is far above REF, and the specification's largest RFIN level must be stated. The pattern bench must run at that level at ss_cold. A sense path on each of DET and REF (a copy of MD on VB against a 4.9 nA pfet pull-up, which turns on a drop nfet to VSS once the copy starves) was chosen after a diode nfet to VSS, a bounded switch and diodes from DET to REF all left OUT high for more than 60 us at ss_cold (D1).
-     - Characterisation runs outside the committed benches, on the extracted detector, gave OUT falling 1.1 to 4.2 us after the burst at every corner. The committed recovery bench and its row are not built yet (project:case:strong_carrier).
+     - The strong_carrier_recovery row runs benches/recovery.sp on the extracted reference, detector and comparator at every corner, where OUT fell 1.53 to 5.95 us after the burst against 40 us, and tests/test_recovery_bench.py holds its measure on behavioural stand-ins. The pattern bench at 0.5 V and the sense threshold with mismatch are not run yet (project:case:strong_carrier).
    * - S2
      - The delay bench timed only one edge, so a slow release could pass the 20 us row.
      - medium
@@ -115,12 +115,12 @@ Review of the changed plan
      - MD's body is tied to DET, so its gate-body capacitance couples the carrier onto DET and a 0.5 pF hold cut the 50 mV shift at tt to 9.55 mV, under the 10 mV row.
      - high
      - The capacitance on DET, the comparator's input included, stays at 1.5 pF or more. The detector holds 2 pF of MIM on DET and on REF, drawn as two equal 31.5 by 31.5 um capacitors over the pocket.
-     - The layout of wurx_detector, clean in drc, lvs and pex in sign-off, where lvs holds both capacitors' sizes. The shift row itself is not built yet (wurx_slice:spec:detector_shift, project:bench:detector).
+     - The detector_shift row on the extracted cells (12.54 mV at 1.0 V, 12.57 mV at 1.3 V), and test_shift_against_hand_calculation, with k = 0.8825 including Chold / (Chold + Cgg) (12.94 against 12.70 mV on the schematic). lvs of wurx_detector holds both capacitors' sizes.
    * - R13
      - A recovery bench without the comparator passed at 27.5 us where the slice with the comparator's input capacitance recovered at 40 us and OUT fell at 46.2 us.
      - medium
      - The recovery bench holds the reference, the detector and the comparator, and its figure is the time until OUT falls.
-     - Not built yet (project:case:strong_carrier).
+     - benches/recovery.sp, which wires the three cells as the slice does, with 1 pF on OUT, and the strong_carrier_recovery row on the extracted cells.
    * - R14
      - With unequal sinks a 1.3 to 1.0 V step brought DET minus REF within 1 to 2 sigma of the upper trip point at ss_cold.
      - high
@@ -178,7 +178,7 @@ Findings of the comparator work
      - With the second-stage nfet drawn as one load finger and fed by one unit of 3.125 nA, the extracted cell's rising edge took 16.5 us at ss_cold, because its gate loaded X and its unit charged Y slowly through the wiring. With the reference's current at ss_cold, about 60 % of its typical value, the edge would pass 20 us.
      - high
      - The second stage is 2 units into a short nfet (W = 4.8 um, L = 1.2 um), whose width puts its balance close to the load's diode voltage, and the second stage and the inverters are placed between the load and the pmos rows, so Y stays short. The extracted rising edge is then 10.4 us at sf and 15.6 us at ss_cold with a 15 nA bias (wurx sim on the extracted netlist).
-     - comparator_delay_rise row in signoff. The bias from wurx_reference is not built yet (project:bench:comparator_bias).
+     - comparator_delay_rise row in signoff, on the reference's bias and the detector's REF (13.88 us at ss_cold).
 
 Findings of the gm/ID table work
 --------------------------------
@@ -272,7 +272,7 @@ Findings of the first cut of the reference and detector
      - With gmin at 1e-10 S the transient at tt and sf, 1.0 V, -40 C settles away from the operating point (DET at 0.115 V against 0.164 V), because about 0.15 nA leaves each node of the megohm gate-bias chains. With a gmin of 1e-12 S both agree within 0.5 mV.
      - medium
      - The slice's transient benches (line step, pattern, recovery) must check their settled DET against the operating point.
-     - Not built yet (project:bench:line_step, project:bench:pattern).
+     - benches/recovery.sp prints DET at the operating point and settled before the burst, and voids the run when they differ by more than 2 mV. They agreed within 3 uV at every corner on the extracted cells. The comparator bench prints cm_drift_mv, REF's largest departure from its operating point over the coarse sweep, at most 0.07 mV on the extracted cells. benches/detector.sp prints DET at the operating point beside DET at the end of a 500 us quiet run and takes each shift less the quiet run's change, and on the extracted cells both agree within 0.02 mV at every corner. In a plain deck at ss_cold in which gmin stepping failed and source stepping found the operating point, the quiet transient fell from 164.3 to 105.1 mV, so a bench must check its own settling. The line step and pattern benches are not built yet (project:bench:line_step, project:bench:pattern).
 
 Findings of the detector layout
 -------------------------------
@@ -290,4 +290,4 @@ Findings of the detector layout
      - Without a discharge path OUT fell 86.0 us after a 100 us burst of 0.5 V peak at ss_cold (43.8 us at tt, 25.7 us at ff_hot). DET rests at 158 mV at ss_cold and 279 mV at ff_hot while the nfet threshold moves the other way, so any device gated by DET and referred to VSS changes by about three decades between those corners. A diode nfet of W = 1 um, L = 4 um from each node to VSS gave 70.6 us at ss_cold and cut the 50 mV shift by 11.9 % at ff_hot, the same of W = 4 um, L = 0.5 um gave 62.8 us and cut the 60 mV shift by 35 % at ff_hot, a switch gated by DET over two sink units gave 77.1 us, and nfet diodes from DET to REF gave 79.9 to 83.9 us, because they need DET minus REF near the threshold.
      - high
      - The sense path of the README's Detector section, whose turn-on is set by a copy of MD against VB and so follows MD's Vgs. Limiting its drop current to 6 sink units cut the undershoot but gave 30.7 us at ss_cold, so the drop is not limited.
-     - Characterisation runs outside the committed benches (schematic and extracted detector). Mismatch of the sense threshold and the pattern bench at 0.5 V are not run yet (project:case:strong_carrier).
+     - The strong_carrier_recovery row (benches/recovery.sp) on the extracted cells, and characterisation runs outside the committed benches for the rejected paths. Mismatch of the sense threshold and the pattern bench at 0.5 V are not run yet (project:case:strong_carrier).

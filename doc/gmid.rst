@@ -106,4 +106,4 @@ Plot
 Build time
 ----------
 
-``wurx tables`` took 5 min 43 s on eight cores for the ten tables, five ngspice processes of 311 to 340 s each, and writes 3.4 GB.
+``wurx tables`` took 7 min 19 s on eight cores for the ten tables, five ngspice processes of 430 to 434 s each while other simulations shared the machine, and wrote 2.0 GB. Each quantity is stored as four byte planes of its float32 values in a compressed archive, because the interleaved floats compress by only a sixth and the tables would otherwise take 3.6 GB.

@@ -8,13 +8,15 @@ ROOT = spice.ROOT
 DECK = ROOT / "benches" / "comparator.sp"
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
 REFERENCE = ROOT / "tests" / "cases" / "reference_standin.spice"
+DETECTOR = ROOT / "tests" / "cases" / "detector_levels_standin.spice"
+STANDINS = [STANDIN, REFERENCE, DETECTOR]
 FIGURES = ["trip_up_mv", "trip_down_mv", "offset_mv", "hysteresis_mv", "offset_ramp_mv", "hysteresis_ramp_mv",
-           "delay_rise_us", "delay_fall_us", "delay_us", "bias_na"]
+           "delay_rise_us", "delay_fall_us", "delay_us", "bias_na", "cm_v", "cm_drift_mv"]
 
 
 def standin(folder, **settings):
     params = {f"standin_{name}": value for name, value in settings.items()}
-    return spice.run_deck(DECK, spice.corner("tt"), folder, [STANDIN, REFERENCE], params)
+    return spice.run_deck(DECK, spice.corner("tt"), folder, STANDINS, params)
 
 
 CASES = {
@@ -72,7 +74,7 @@ def test_edge_past_the_step_window_fails(run_folder, settings):
                                       dict(t_settle="80u", t_edge="120u")],
                          ids=["coarse_hold", "fine_sweep", "step_timing"])
 def test_sweep_override_keeps_the_figures(run_folder, settings):
-    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN, REFERENCE], settings)
+    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, STANDINS, settings)
     assert values["trip_up_mv"] == pytest.approx(1.23, abs=0.03)
     assert values["trip_down_mv"] == pytest.approx(-0.61, abs=0.03)
     assert values["delay_us"] == pytest.approx(7, rel=0.01)
@@ -85,14 +87,14 @@ def test_trip_outside_the_sweep_fails(run_folder):
 
 def test_missing_cell_fails(run_folder):
     with pytest.raises((measure.MeasureError, spice.SimulationError)):
-        spice.run_deck(DECK, spice.corner("tt"), run_folder, [run_folder / "absent.spice", REFERENCE])
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [run_folder / "absent.spice", REFERENCE, DETECTOR])
 
 
 def test_garbled_cell_fails(run_folder):
     garbled = run_folder / "garbled.spice"
     garbled.write_text(".subckt wurx_comparator VDD VSS INP INN IBIAS OUT\nXBROKEN a b sky130_fd_pr__nfet_01v8_lvt\n")
     with pytest.raises((measure.MeasureError, spice.SimulationError)):
-        spice.run_deck(DECK, spice.corner("tt"), run_folder, [garbled, REFERENCE])
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [garbled, REFERENCE, DETECTOR])
 
 
 @pytest.mark.parametrize("name", CASES)
@@ -103,18 +105,52 @@ def test_every_figure_is_printed(standin_runs, name):
 @pytest.mark.parametrize("settings, bias", [({}, 25), ({"standin_ibias": "14.6n"}, 14.6), ({"ibias": "12n"}, 12)],
                          ids=["reference", "low_reference", "ideal"])
 def test_bias_comes_from_the_reference_unless_set(run_folder, settings, bias):
-    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN, REFERENCE], settings)
+    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, STANDINS, settings)
     assert values["bias_na"] == pytest.approx(bias, rel=1e-3)
+
+
+@pytest.mark.parametrize("ref", ["0.164", "0.299"])
+def test_common_mode_is_the_detectors_ref(run_folder, ref):
+    values = standin(run_folder, ref=ref, det="0.25")
+    assert values["cm_v"] == pytest.approx(float(ref), abs=1e-6)
+    assert values["cm_drift_mv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("vcm", ["0.15", "1m"])
+def test_set_common_mode_replaces_ref(run_folder, vcm):
+    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, STANDINS, {"vcm": vcm, "standin_ref": 0.242})
+    assert values["cm_v"] == pytest.approx(number(vcm), abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", ["3m", "-3m"])
+def test_inputs_follow_ref_through_the_sweep(run_folder, shift):
+    values = standin(run_folder, ref_shift=shift)
+    assert values["cm_v"] == pytest.approx(0.242, abs=1e-6)
+    assert values["cm_drift_mv"] == pytest.approx(3, abs=0.01)
+    assert values["trip_up_mv"] == pytest.approx(1.23, abs=0.03)
+    assert values["trip_down_mv"] == pytest.approx(-0.61, abs=0.03)
 
 
 def test_missing_reference_fails(run_folder):
     with pytest.raises((measure.MeasureError, spice.SimulationError)):
-        spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN])
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN, DETECTOR])
+
+
+def test_missing_detector_fails(run_folder):
+    with pytest.raises((measure.MeasureError, spice.SimulationError)):
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN, REFERENCE])
+
+
+def test_garbled_detector_fails(run_folder):
+    garbled = run_folder / "garbled.spice"
+    garbled.write_text(".subckt wurx_detector VDD VSS RFIN VB NBIAS DET REF\nBREF REF VSS v = v(\n.ends wurx_detector\n")
+    with pytest.raises((measure.MeasureError, spice.SimulationError)):
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, [STANDIN, REFERENCE, garbled])
 
 
 def test_missing_deck_fails(run_folder):
     with pytest.raises(spice.SimulationError):
-        spice.run_deck(run_folder / "absent.sp", spice.corner("tt"), run_folder, [STANDIN, REFERENCE])
+        spice.run_deck(run_folder / "absent.sp", spice.corner("tt"), run_folder, STANDINS)
 
 
 def test_unknown_corner_fails():

@@ -6,22 +6,25 @@ ROOT = spice.ROOT
 DECK = ROOT / "benches" / "comparator.sp"
 STANDIN = ROOT / "tests" / "cases" / "comparator_standin.spice"
 REFERENCE = ROOT / "tests" / "cases" / "reference_standin.spice"
+DETECTOR = ROOT / "tests" / "cases" / "detector_levels_standin.spice"
 
 
 def test_run_folder_records_its_conditions(run_folder):
-    spice.run_deck(DECK, spice.corner("ss_cold"), run_folder, [STANDIN, REFERENCE], {"cload": "2p"}, seed=7)
+    spice.run_deck(DECK, spice.corner("ss_cold"), run_folder, [STANDIN, REFERENCE, DETECTOR], {"cload": "2p"}, seed=7)
     conditions = spice.read_conditions(run_folder)
     assert conditions["deck"] == "benches/comparator.sp"
     assert conditions["corner"] == {"name": "ss_cold", "process": "ss", "vdd": 1.0, "temp": -40.0, "res": "high", "cap": "high"}
     assert conditions["seed"] == 7
     assert conditions["params"] == {"vdd": 1.0, "cload": "2p"}
     assert conditions["netlists"] == [{"path": "tests/cases/comparator_standin.spice", "source": "schematic"},
-                                      {"path": "tests/cases/reference_standin.spice", "source": "schematic"}]
+                                      {"path": "tests/cases/reference_standin.spice", "source": "schematic"},
+                                      {"path": "tests/cases/detector_levels_standin.spice", "source": "schematic"}]
     assert conditions["options"] == spice.options()
 
 
 def test_wurx_sim_names_its_netlist_and_folder(run_folder, capsys):
-    assert cli.main(["sim", str(DECK), "--cell", str(STANDIN), "--cell", str(REFERENCE), "--folder", str(run_folder)]) == 0
+    assert cli.main(["sim", str(DECK), "--cell", str(STANDIN), "--cell", str(REFERENCE), "--cell", str(DETECTOR),
+                     "--folder", str(run_folder)]) == 0
     printed = capsys.readouterr().out
     assert "* tests/cases/comparator_standin.spice: schematic" in printed
     assert f"* run folder {spice.shown(run_folder)}" in printed

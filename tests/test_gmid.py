@@ -223,6 +223,18 @@ def test_inconsistent_table_fails(run_folder, changes, message):
         gmid.Table(small_table(run_folder / "bad.npz", **changes))
 
 
+def test_packed_quantity_reads_back_exactly(run_folder):
+    values = np.linspace(-3e-9, 7e-6, 2 * 2 * 2 * 3 * 2 * 2, dtype=np.float32).reshape(2, 2, 2, 3, 2, 2)
+    table = gmid.Table(small_table(run_folder / "packed.npz", gm=gmid.pack(values)))
+    assert table.values["gm"].dtype == np.float32
+    assert np.array_equal(table.values["gm"], values)
+
+
+def test_packed_quantity_of_the_wrong_size_fails(run_folder):
+    with pytest.raises(gmid.TableError, match="not a readable table: byte planes of shape"):
+        gmid.Table(small_table(run_folder / "short.npz", gm=gmid.pack(np.ones(47))))
+
+
 def test_table_without_a_quantity_fails(run_folder):
     path = small_table(run_folder / "small.npz")
     with np.load(path) as data:

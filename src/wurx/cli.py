@@ -8,7 +8,7 @@ from . import branches, generators, gmid, measure, netlist, spice
 def sim(args):
     corner = spice.corner(args.corner)
     params = dict(pair.split("=", 1) for pair in args.set)
-    cells = args.cell or [generators.FOLDER / f"{name}.spice" for name in ("wurx_comparator", "wurx_reference")]
+    cells = args.cell or [generators.FOLDER / f"{name}.spice" for name in ("wurx_comparator", "wurx_reference", "wurx_detector")]
     folder = Path(args.folder or spice.ROOT / "build" / "runs" / f"{Path(args.deck).stem}_{corner.name}_{args.seed or 0}")
     values = spice.run_deck(args.deck, corner, folder, cells, params, args.seed)
     for netlist in spice.read_conditions(folder)["netlists"]:
@@ -87,7 +87,7 @@ def main(argv=None):
     one.add_argument("deck")
     one.add_argument("--corner", default="tt")
     one.add_argument("--seed", type=int, help="a mismatch sample, 1 or more")
-    one.add_argument("--cell", action="append", help="a netlist that holds a cell of the deck; default the comparator's and the reference's")
+    one.add_argument("--cell", action="append", help="a netlist that holds a cell of the deck; default the comparator's, the reference's and the detector's")
     one.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="a deck parameter")
     one.add_argument("--folder", help="the run folder")
     one.set_defaults(action=sim)

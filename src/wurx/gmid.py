@@ -88,6 +88,19 @@ def table_path(device, corner, folder=FOLDER):
     return Path(folder) / f"{device}_{corner}.npz"
 
 
+def pack(values):
+    """float32 values as four byte planes. Interleaved floats compress by a sixth and planes by nearly half,
+    which takes the ten tables from 3.6 to 2.0 GB."""
+    return np.ascontiguousarray(np.asarray(values, dtype=np.float32).reshape(-1).view(np.uint8).reshape(-1, 4).T)
+
+
+def unpack(planes, shape):
+    planes = np.asarray(planes)
+    if planes.dtype != np.uint8 or planes.shape != (4, int(np.prod(shape))):
+        raise TableError(f"byte planes of shape {planes.shape}, not (4, {int(np.prod(shape))})")
+    return np.ascontiguousarray(planes.T).view(np.float32).reshape(shape)
+
+
 def check_corner(corner):
     if corner not in spice.PROCESSES:
         raise TableError(f"there is no process corner {corner}; the tables have {', '.join(spice.PROCESSES)}")
@@ -191,10 +204,11 @@ def build_corner(corner, folder=FOLDER, kit="sky130A", timeout=3600):
     for device in DEVICES.values():
         path = table_path(device.name, corner, folder)
         partial = path.with_suffix(".partial.npz")
-        np.savez(partial, device=device.name, corner=corner, kit=kit, options=spice.options(),
+        packed = {quantity: pack(values) for quantity, values in tables[device.name].items()}
+        np.savez_compressed(partial, device=device.name, corner=corner, kit=kit, options=spice.options(),
                  w_edges=np.array(device.width_edges), l_edges=np.array(device.length_edges),
                  w=np.array(device.widths), l=np.array(device.lengths), vsb=np.array(VSB), temp=np.array(TEMPS),
-                 vds=VDS, vgs=VGS, **tables[device.name])
+                 vds=VDS, vgs=VGS, **packed)
         partial.replace(path)
         written.append(path)
     return written, time.monotonic() - start
@@ -244,12 +258,15 @@ class Table:
                 self.corner = str(data["corner"])
                 self.edges = {axis: np.asarray(data[f"{axis}_edges"], dtype=float) for axis in ("w", "l")}
                 self.axes = {axis: np.asarray(data[axis], dtype=float) for axis in AXES}
-                self.values = {quantity: np.asarray(data[quantity]) for quantity in QUANTITIES}
+                shape = tuple(self.axes[axis].size for axis in AXES)
+                self.values = {}
+                for quantity in QUANTITIES:
+                    values = np.asarray(data[quantity])
+                    self.values[quantity] = unpack(values, shape) if values.dtype == np.uint8 else values
         except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{path} is not a readable table: {error}") from None
         check_device(self.device)
         check_corner(self.corner)
-        shape = tuple(self.axes[axis].size for axis in AXES)
         for axis, values in self.axes.items():
             if values.size < 2 or not np.all(np.diff(values) > 0):
                 raise TableError(f"{path}: the {axis} axis is not increasing")

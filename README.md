@@ -6,7 +6,7 @@ The project designs the detector-comparator slice of a 433 MHz OOK wake-up recei
 |---|---|---|
 | `wurx_comparator` | Continuous-time comparator with hysteresis, PMOS input pair, NMOS mirror load, common-source second stage and two output inverters | schematic, layout and bench |
 | `wurx_reference` | Beta-multiplier current reference with start-up and bias mirrors | schematic, layout and benches, signed off |
-| `wurx_detector` | Self-mixing NMOS envelope detector and its replica in deep n-well, with a discharge path on each | schematic and layout, clean in drc, lvs and pex; no bench yet |
+| `wurx_detector` | Self-mixing NMOS envelope detector and its replica in deep n-well, with a discharge path on each | schematic, layout and benches, clean in drc, lvs and pex |
 | `wurx_slice` | The three cells placed and routed, with the top-level pins | schematic |
 
 Only `nfet_01v8_lvt` and `pfet_01v8_lvt` are used as transistors. Every ratio is a count of identical unit devices, written as repeated instances. The specification is signoff/wurx_slice.limits.toml, a copy of the locked file, and signoff/pending lists every row that is not met and every part that is not built yet.
@@ -24,33 +24,26 @@ Only `nfet_01v8_lvt` and `pfet_01v8_lvt` are used as transistors. Every ratio is
 
 The bias diode of 8 pfet units sets a unit current of 3.125 nA. The tail carries 32 units, the mirror load has 16 fingers a side, and the second stage is 2 units into a short nfet (W = 4.8 um, L = 1.2 um) whose small gate keeps the first-stage output fast. The hysteresis current, one third of a unit, is sunk from the side of the first stage that holds the present state, through a sink of its own on each side. The pair's body is on VDD, which keeps the pair out of triode with its inputs at 0.15 V at the fast corners while leaving at least 5 Ut across the tail with its inputs at 0.3 V at ss_cold, as the schematic tests in tests/test_comparator_proofs.py check.
 
-The figures below are those of the extracted comparator and reference in a full `signoff run` of 2026-12-25, with the comparator biased by wurx_reference and its inputs placed around 0.3 V by controlled sources.
+The figures below are those of the extracted comparator, reference and detector in a `signoff run --only spec` of the comparator rows (2026-12-25). The comparator is biased by wurx_reference, and its inputs are placed by controlled sources around the REF of a wurx_detector at rest, which the comparator does not load. The detector is placed after the comparator in the bench, so each seed draws the same comparator mismatch as the earlier bench with its inputs at 0.3 V.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | comparator_offset | mean plus and minus 3 sigma within 6 mV | 3.48 mV | tt, 1.3 V, 40 samples |
-| comparator_delay | at most 20 us | 14.95 us (rising edge) | ss_cold, 14.6 nA of bias |
-| comparator_delay_fall | at most 20 us | 10.95 us | ss_cold |
-| hysteresis | printed | 2.10 to 2.35 mV | every corner |
+| comparator_delay | at most 20 us | 13.88 us (rising edge) | ss_cold, 14.6 nA of bias |
+| comparator_delay_fall | at most 20 us | 11.29 us | ss_cold |
+| hysteresis | printed | 1.95 to 2.20 mV | every corner |
 | wurx_comparator.area_um2 | | 5475 um2 | layout |
 
-## Reference
+| Corner | REF (V) | Offset (mV) | Hysteresis (mV) | Rising delay (us) | Falling delay (us) | Bias (nA) |
+|---|---|---|---|---|---|---|
+| tt | 0.242 | 0.05 | 2.15 | 8.87 | 6.32 | 25.5 |
+| ss_1v0 | 0.223 | -0.03 | 2.10 | 9.69 | 7.44 | 23.1 |
+| ss_cold | 0.172 | -0.20 | 1.95 | 13.88 | 11.29 | 14.6 |
+| ff_hot | 0.299 | 0.23 | 2.20 | 6.21 | 4.11 | 38.6 |
+| sf | 0.222 | 0.03 | 2.10 | 10.20 | 6.64 | 23.3 |
+| fs | 0.237 | 0.00 | 2.05 | 6.75 | 6.67 | 24.7 |
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD | supply | 1.0 to 1.3 V |
-| VSS | ground | |
-| IBIAS | bias | sinks about 25 nA from the comparator's IBIAS pin |
-| VB | bias | gate bias of the detector, Vgs(MD) plus about 0.2 V, with no DC load |
-| NBIAS | bias | gate line of the core diode, which biases the detector's sinks |
-
-The core is a beta multiplier with K = 4: a pfet mirror of two units (W = 4.8 um, L = 8.4 um) feeds a diode of 3 nfet units on one side and 12 units over a resistor of 2.08 Mohm on the other. The degenerated units sit in their own p-well with the body on their source, so the current follows n Ut ln K / R. The resistor is six res_xhigh_po_0p35 segments of 47 um, about 12 % more than the hand value of 1.86 Mohm, because the nfet's current grows about 12 % with drain voltage between the two sides, so K acts near 4.6. The comparator's bias is sunk by 3 more units under a cascode whose gate is on VB. VB is a copy of MD (3 units) under 25 segments of the same resistor, fed by one pfet unit, so DET sits at 25/6 of the core resistor's drop, a PTAT voltage that does not depend on the resistor's corner or temperature coefficient.
-
-The start-up has no pfet. A 0.2 pF MIM capacitor lifts node SU with the supply, an injector on SU pulls the pfet gate line down, and the core's current through 2 pull-down units on NBIAS then holds SU low. The pull-up is 20 off units of the same nfet with the gate on the source, so the leakage ratio that decides the rest state is a count at every corner. With sign-off's gmin the start-up starts every ramp. With a realistic gmin of 1e-15 S it does not act again within 5 ms after a collapse at ss_1v0 and ss_cold, which signoff/pending lists.
-
-### Layout
-
-layout/wurx_reference.tcl draws the cell bottom to top: the pfet mirror row (D M P V D, upright, in an n-well on VDD), the pocket of the degenerated units (two rows of D K K K K K K D in deep n-well, whose n-well ring is tied to VDD and whose p+ rails are on DEG), the core diode and bias sink row, the cascode and VB diode row, the start-up row, and the 31 resistor segments of 47 um, each a device of its own joined in series in metal 1. The start-up capacitor lies over the VB divider. The dummies at the row ends are devices of the design file (XPDUM1 and XPDUM2 on VDD, XKDUM1 to XKDUM4 on DEG, XNDUM1 and XNDUM2 on VSS). A closed p+ substrate ring on VSS, 0.4 um outside the n-well, runs round the pocket and the pfet mirror's n-well, which merges with the pocket's ring, and its upper side is the VSS rail under the diode row. The cell measures 53.4 by 84.9 um (4,536.6 um2 in sign-off).
+With the inputs at 0.3 V the rising delay at ss_cold was 14.95 us, because the lower common mode of the slice leaves more voltage across the tail. The bench prints cm_v, the common mode at the operating point, and cm_drift_mv, its largest departure from it during the coarse sweep, which stayed under 0.07 mV in every run. A positive vcm places the common mode at that level instead, as the tests do at 0.15 V.
 
 ### Bounds of the output currents
 
@@ -70,7 +63,7 @@ The model card gives TC1 = -1.47e-3 - 5e-7 times the sheet resistance, -2.47e-3 
 | ff_hot, slice at 1.5 uA | 141.8 | 139.9 |
 | upper bound | 123 | 121 |
 
-These figures come from schematic runs of benches/reference.sp and benches/comparator.sp made while the bench was built, outside the committed tests. The lower bound clears the sign-off figure at ss_cold by only 4.8 %. With the coefficient, IBIAS at ss_cold is 0.49 of its tt value and at ff_hot 1.74 times, a wider spread than the 0.58 and 1.6 of the plan.
+These figures come from schematic runs of benches/reference.sp and benches/comparator.sp made while the bench was built, outside the committed tests, with the comparator's inputs at 0.3 V. With the inputs around REF (0.172 V at ss_cold) the same 11.31 nA gives a rising delay of 17.34 us in one run of the sign-off deck at ss_cold, so the lower bound is conservative. The delay figures of the next table also date from inputs at 0.3 V. The lower bound clears the sign-off figure at ss_cold by only 4.8 %. With the coefficient, IBIAS at ss_cold is 0.49 of its tt value and at ff_hot 1.74 times, a wider spread than the 0.58 and 1.6 of the plan.
 
 ### Temperature coefficient
 
@@ -114,13 +107,73 @@ A strong carrier lifts DET far above its rest level, and the sinks alone dischar
 
 The copies' current enters DET and REF alike, so MD and MR carry about 20 nA instead of 25 nA. DET rises by 6 to 9 mV over the corners, and DET minus REF moves by at most 0.5 mV (at ff_hot). Every branch of the path is held by `make check-branches`, and the drop nfets are held off (under 0.2 nA) at rest.
 
-The recovery after a 100 us burst of 0.5 V peak at 43.3 MHz was measured in a characterisation run of the slice (reference, detector and comparator, 1 pF on OUT) that is not part of the committed benches. The figure is the time from the burst's end until OUT falls. On the extracted detector, taken from the sign-off run of this layout, OUT falls after 1.8 us at tt, 3.3 us at ss_1v0, 4.2 us at ss_cold, 1.1 us at ff_hot, 2.5 us at sf and 2.9 us at fs, against 25.7 to 86.0 us without the path. After the burst DET undershoots its rest level by 60 to 97 mV, and 45 us after the burst DET minus REF is back within 0.5 mV of its rest value at every corner. In characterisation runs on the schematic with the same path, the shift of a 50 mV and a 60 mV burst changes by -2.9 to +3.2 %, and OUT ends every such burst in the state it has without the path. The strong-carrier row on the extracted cells belongs to the detector bench, which is not built yet (signoff/pending).
+The largest RFIN level the slice takes is 0.5 V peak. After a 100 us burst at that level and 43.3 MHz, OUT falls 1.5 to 6.0 us after the burst's end on the extracted cells (see Strong-carrier recovery below), against 25.7 to 86.0 us without the path in characterisation runs on the schematic. After the burst DET undershoots its rest level by 59 to 95 mV, and 45 us after the burst DET minus REF is back within 0.5 mV of its rest value at every corner. In characterisation runs on the schematic with the same path, the shift of a 50 mV and a 60 mV burst changes by -2.9 to +3.2 %, and OUT ends every such burst in the state it has without the path. The sense threshold has not been run with mismatch.
 
 ### Layout
 
 layout/wurx_detector.tcl draws the cell bottom to top: the sink row (D A B B S A A B D, upright, with A on DET, B on REF, S the sense bias sink and D dummies on VSS), the two drop nfets, the deep n-well pocket, the sense pull-ups, and the two gate resistor ladders of 12 segments of 47 um each. The pocket holds two isolated p-wells of ten fingers each (D C C M M M C C D D on DET and D C C R R R R C C D on REF, lying on their side, with C the sense copies), so DET and REF see the same well junction and the same drain overlap towards VDD. An n-well ring with n+ taps on VDD surrounds the pocket and a bar between the two p-wells carries the VDD taps of the lower one. The pull-ups (D U B B V D) sit in an n-well joined to the ring's upper side. A closed p+ tap ring on VSS, 0.4 um outside the n-well, encloses the pocket and the pull-ups, and its lower side is the upper VSS rail of the drop row. The four MIM capacitors of 31.5 by 31.5 um lie over the devices in two columns, the hold capacitors over the pocket and the coupling capacitor and MR's gate capacitor over the ladders, with RFIN on the coupling capacitor's bottom plate. Every net reaches a met3 spine between the two columns, and the ports are labelled at the top of their spines (RFIN in met4 on the coupling capacitor).
 
 The cell measures 77.4 by 72.2 um (5,591.8 um2 in sign-off). In the extracted netlist of that run DET and REF each carry about 192 fF of wiring, 56.3 fF and 59.8 fF of it towards VDD. Magic's extraction in sign-off draws no device for the p-well to deep n-well junction, so the schematic has none. The layout's guard ring is checked by the project's own deck (doc/guard_ring.rst).
+
+### Bench
+
+benches/detector.sp holds the three cells wired as in wurx_slice, with 1 pF on OUT, so the comparator's inputs load DET and REF. RFIN is driven by an analytic sine times a PWL envelope. After the operating point the deck runs three transients from that point: a quiet run of 500 us, a burst at 433 MHz and the same burst at 43.3 MHz. A burst starts 1.5 us into its run and lasts 20 us plus one averaging window of 44 cycles of the scaled carrier (1.016 us, 440 cycles at 433 MHz). The shift is DET averaged over the last window of the burst less DET averaged over the window before it, less the quiet run's change between the same windows. The deck prints no figure and reports an error when the window is not a whole number of cycles of both carriers. The scaled burst starts from the operating point again, because in one transient a second burst 50 us after the first read 2.2 % more shift.
+
+| Figure | Meaning |
+|---|---|
+| shift_mv, shift_scaled_mv | shift of DET at 433 MHz and at 43.3 MHz |
+| carrier_error_pct | 100 abs(shift_scaled_mv - shift_mv) / shift_mv |
+| det_op_v, det_rest_v, det_settled_v | DET at the operating point, before the burst, and at the end of the quiet run |
+| drift_mv | change of DET in the quiet run over the burst, taken off both shifts |
+| gap_op_mv | REF minus DET at the operating point, the threshold as built |
+| n_ut_mv, threshold_mv, cgg_ff | n Ut from MD's gm/ID, n Ut ln (4/3) and MD's Cgg, printed with probe=1 on the schematic only, because extracted netlists renumber their devices |
+
+Both bursts run with reltol 1e-4, at most 0.25 ns a step at 433 MHz and 2.5 ns at 43.3 MHz. A 3 us burst at tt read 6.9013 mV at 0.2 to 0.3 ns against 6.9010 mV at a fixed 0.05 ns, and 7.15 to 7.29 mV at 0.5 to 2 ns. DET settles with a time constant near 5 us and then falls by about 0.01 mV per microsecond as MD's gate and VB recover, alike for both carriers, so a 60 us burst reads about 2 % less shift than the 20 us burst. One run takes about 222 s of CPU at tt.
+
+The extracted rows come from `signoff run --only spec` of the two detector rows on the extracted cells, and the schematic rows from tests/test_detector_bench.py in build/tests/detector_bench/ (2026-12-25). The rows at -40 and 85 C are corner tt with only the temperature changed.
+
+| Cells | Corner, peak | shift_mv | shift_scaled_mv | carrier_error_pct | gap_op_mv |
+|---|---|---|---|---|---|
+| extracted | tt, 1.0 V, 50 mV | 12.54 | 12.50 | 0.33 | 9.93 |
+| extracted | tt, 1.3 V, 50 mV | 12.57 | 12.53 | 0.33 | 9.97 |
+| extracted | tt, 60 mV | 17.53 | 17.46 | 0.36 | 9.96 |
+| extracted | ss_1v0, 60 mV | 17.44 | 17.38 | 0.36 | 9.94 |
+| extracted | ss_cold, 60 mV | 19.84 | 19.77 | 0.36 | 8.02 |
+| extracted | ff_hot, 60 mV | 14.76 | 14.71 | 0.40 | 11.41 |
+| extracted | sf, 60 mV | 17.44 | 17.37 | 0.36 | 9.91 |
+| extracted | fs, 60 mV | 17.57 | 17.51 | 0.37 | 9.94 |
+| schematic | tt, 50 mV | 12.94 | 12.89 | 0.36 | 9.96 (threshold_mv 10.10) |
+| schematic | tt at -40 C, 60 mV | 20.95 | 20.83 | 0.57 | 8.10 (threshold_mv 8.18) |
+| schematic | tt at 85 C, 60 mV | 15.69 | 15.63 | 0.38 | 11.53 (threshold_mv 11.90) |
+
+tests/test_detector_bench.py holds the schematic shift at tt within 15 % of n Ut ln I0(k A / (n Ut)) (12.70 mV, with k = 0.8825 from tests/cases/detector_coupling.sp), and the bench within 3 % of tests/cases/detector_fixed_step.sp, a sine stepped at 0.05 ns, on a burst of 6 us (9.746 against 9.744 mV).
+
+### Strong-carrier recovery
+
+benches/recovery.sp wires wurx_reference, wurx_detector and wurx_comparator as the slice does, with 1 pF on OUT. After 20 us at rest a burst of peak amp at 43.3 MHz lasts 100 us with edges of 0.1 us, and OUT is followed for 60 us after the envelope is back at zero. The carrier is an analytic sine gated by a PWL envelope, solved with reltol = 2e-4 and a maximum step of 20 ns.
+
+| Figure | Meaning |
+|---|---|
+| det_op_v, det_rest_v | DET at the operating point, and averaged over the 2 us before the burst |
+| out_high_at_end | 1 when OUT is above VDD/2 at the burst's end |
+| recovery_us | time from the burst's end until OUT last falls through VDD/2 |
+| det_undershoot_mv | rest level of DET less its least value after the burst |
+| diff_after_mv | DET minus REF 45 us after the burst, less its rest value |
+
+The run prints an error and no recovery_us when DET has settled more than 2 mV away from its operating point, when OUT is not high at the burst's end, or when OUT has not fallen by the end of the run. The own row strong_carrier_recovery holds recovery_us to 40 us at 0.5 V peak at every corner, which is the middle of the next bit at 10 kb/s (50 us) less a margin of 10 us. Behavioural stand-ins in tests/cases/recovery_standin.spice hold the measure in tests/test_recovery_bench.py.
+
+The figures below come from `signoff sim` of the recovery bench on the extracted cells (2026-12-25). One run takes about 4 minutes.
+
+| Corner | recovery_us | det_undershoot_mv | diff_after_mv |
+|---|---|---|---|
+| tt | 2.58 | 87.1 | -0.03 |
+| ss_1v0 | 4.38 | 58.8 | -0.09 |
+| ss_cold | 5.95 | 63.2 | -0.42 |
+| ff_hot | 1.53 | 94.5 | -0.02 |
+| sf | 3.34 | 69.6 | -0.06 |
+| fs | 3.81 | 62.6 | -0.07 |
+
+Settled DET agreed with the operating point within 3 uV at every corner. On the schematic at tt OUT falls after 1.90 us.
 
 ### Operating point
 
@@ -156,9 +209,10 @@ The Python dependencies (numpy, scipy, optuna, jinja2, matplotlib, spicelib and 
     .venv/bin/wurx sim benches/comparator.sp --corner tt --seed 3 --set cload=2p
     signoff extract signoff/wurx_slice.toml wurx_comparator
     signoff extract signoff/wurx_slice.toml wurx_reference
-    .venv/bin/wurx sim benches/comparator.sp --corner sf --cell build/extracted/wurx_comparator.spice --cell build/extracted/wurx_reference.spice
+    signoff extract signoff/wurx_slice.toml wurx_detector
+    .venv/bin/wurx sim benches/comparator.sp --corner sf --cell build/extracted/wurx_comparator.spice --cell build/extracted/wurx_reference.spice --cell build/extracted/wurx_detector.spice
 
-Without `--cell` the netlists build/netlist/wurx_comparator.spice and build/netlist/wurx_reference.spice, written from the design file, are simulated. The `signoff extract` lines write the netlists that Magic extracts from the layouts, with their capacitances, which the last line then simulates. `--seed` draws a mismatch sample from the kit's statistical models, and `--set` overrides a parameter of the deck.
+Without `--cell` the netlists build/netlist/wurx_comparator.spice, build/netlist/wurx_reference.spice and build/netlist/wurx_detector.spice, written from the design file, are simulated. The `signoff extract` lines write the netlists that Magic extracts from the layouts, with their capacitances, which the last line then simulates. `--seed` draws a mismatch sample from the kit's statistical models, and `--set` overrides a parameter of the deck.
 
 Each run goes into build/runs/DECK_CORNER_SEED/ unless `--folder` names another. The folder holds the deck as run (run.sp), the ngspice log (run.log) and conditions.json, which records the deck, the corner with its process, supply, temperature and passives, the seed, every parameter, the ngspice options and each netlist with its source (schematic, extracted with C or extracted with RC). The command prints the netlists' sources and the run folder before the figures, so a figure quoted in a document can name the run that made it.
 
