@@ -51,12 +51,19 @@ build/netlist/.built: design/wurx_slice.json src/wurx/netlist.py src/wurx/genera
 	$(VENV)/bin/wurx netlists
 	touch $@
 
-layout: $(CELLS:%=build/gds/%.gds)
+# the sizes files are named here, so that make keeps them and writes a missing one again
+layout: $(CELLS:%=build/layout/%_sizes.tcl) $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/lib.tcl
+# the paths are given, because the editable install takes its defaults from the folder it was installed in
+build/layout/%_sizes.tcl: design/wurx_slice.json src/wurx/layout.py src/wurx/netlist.py $(VENV)/.installed
+	$(VENV)/bin/wurx layout-sizes --design design/wurx_slice.json --folder build/layout --cell $*
+
+# magic exits with 0 after an error in its script, so the old GDS is removed first and test -s catches it
+build/gds/%.gds: layout/%.tcl layout/lib.tcl build/layout/%_sizes.tcl design/wurx_slice.json
 	mkdir -p build/gds build/mag
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/mag/$*.out 2>&1 || { tail -40 build/mag/$*.out; exit 1; }
-	test -s $@
+	test -s $@ || { tail -40 build/mag/$*.out; exit 1; }
 
 test: build
 	$(VENV)/bin/pytest -q

@@ -713,15 +713,14 @@ proc wurx::finish {cell root} {
 proc wurx::start {cell} {
     global kinds
     set root [pwd]
+    set sized [resolve $cell $kinds $root]
     set work [file join $root build mag $cell]
     file mkdir $work [file join $root build gds]
     cd $work
     foreach old [glob -nocomplain *.mag] {file delete $old}
     units internal
     snap internal
-    dict for {kind spec} $kinds {
-        device $kind {*}$spec
-    }
+    generate $sized
     return $root
 }
 
@@ -760,3 +759,127 @@ proc wurx::span {line} {
     return $width
 }
 
+# device sizes
+
+# device names of a kind, where NAME1-4 stands for NAME1 to NAME4
+proc wurx::expand {names} {
+    set found {}
+    foreach name $names {
+        if {[regexp {^(.*\D)(\d+)-(\d+)$} $name -> stem first last]} {
+            for {set index [scan $first %d]} {$index <= [scan $last %d]} {incr index} {
+                lappend found $stem$index
+            }
+        } else {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+# a size as wurx layout-sizes writes it: the kit's model without its
+# sky130_fd_pr__ prefix, then W and L, L alone for a resistor segment, or W
+# and L for a MIM capacitor, in um
+proc wurx::sound {size} {
+    set counts {nfet_01v8_lvt 2 pfet_01v8_lvt 2 res_xhigh_po_0p35 1 cap_mim_m3_1 2}
+    if {[catch {llength $size} length] || $length == 0} {return 0}
+    set model [lindex $size 0]
+    if {![dict exists $counts $model] || $length != [dict get $counts $model] + 1} {return 0}
+    foreach value [lrange $size 1 end] {
+        if {![string is double -strict $value] || $value <= 0} {return 0}
+    }
+    return 1
+}
+
+proc wurx::same {first second} {
+    if {[lindex $first 0] ne [lindex $second 0] || [llength $first] != [llength $second]} {return 0}
+    foreach a [lrange $first 1 end] b [lrange $second 1 end] {
+        if {$a != $b} {return 0}
+    }
+    return 1
+}
+
+# the one size of each kind, from build/layout/CELL_sizes.tcl under root.  A
+# kind is {model device ...}, and every device it names must be in the file
+# with that model and the same size as the others.  The file is read in a
+# safe interpreter, so a garbled one cannot reach the script's variables.
+proc wurx::sizes {cell kinds root} {
+    set path [file join $root build layout ${cell}_sizes.tcl]
+    if {![file isfile $path]} {
+        error "$path is missing; wurx layout-sizes writes it from the design file"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set reader [interp create -safe]
+    set failed [catch {
+        $reader eval $text
+        list [$reader eval {set cell}] [$reader eval {set sizes}]
+    } found]
+    interp delete $reader
+    if {$failed} {
+        error "$path is garbled: $found"
+    }
+    lassign $found named sizes
+    if {$named ne $cell} {
+        error "$path holds the sizes of $named, not of $cell"
+    }
+    if {[catch {dict size $sizes}]} {
+        error "$path is garbled: the sizes are not pairs of a device and its size"
+    }
+    dict for {device size} $sizes {
+        if {![sound $size]} {
+            error "$path is garbled: $device has the size {$size}"
+        }
+    }
+
+    set result [dict create]
+    dict for {kind spec} $kinds {
+        set model [lindex $spec 0]
+        set names [expand [lrange $spec 1 end]]
+        if {[llength $names] == 0} {
+            error "kind $kind names no device"
+        }
+        set first [lindex $names 0]
+        foreach device $names {
+            if {![dict exists $sizes $device]} {
+                error "kind $kind draws $device, which $cell of the design file does not hold"
+            }
+            set size [dict get $sizes $device]
+            if {[lindex $size 0] ne $model} {
+                error "kind $kind draws $model, but $device is [lindex $size 0]"
+            }
+            if {$device eq $first} {
+                dict set result $kind $size
+            } elseif {![same $size [dict get $result $kind]]} {
+                error "kind $kind draws one size, but $first is {[dict get $result $kind]} and $device is {$size}"
+            }
+        }
+    }
+    return $result
+}
+
+# sizes for a script, or the message and exit status 1, because magic exits
+# with 0 after an error in its script
+proc wurx::resolve {cell kinds root} {
+    if {[catch {sizes $cell $kinds $root} result]} {
+        puts stderr "$cell: $result"
+        exit 1
+    }
+    dict for {kind size} $result {
+        puts "$cell: kind $kind is $size"
+    }
+    return $result
+}
+
+# the unit device of every sized kind, in the order of the kinds
+proc wurx::generate {sized} {
+    dict for {kind size} $sized {
+        set values [lrange $size 1 end]
+        switch -glob -- [lindex $size 0] {
+            nfet_* {device $kind nfet {*}$values}
+            pfet_* {device $kind pfet {*}$values}
+            res_* {resistor $kind [lindex $size 0] {*}$values}
+            cap_* {capacitor $kind [lindex $size 0] {*}$values}
+        }
+    }
+}

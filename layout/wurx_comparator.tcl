@@ -1,14 +1,14 @@
-# device kinds: type, width, length (um)
+# device kinds, each a model and the devices of the design file that it draws
 set kinds {
-    pair            {pfet 12  5}
-    mirror          {pfet 2   6}
-    pullup          {pfet 1   1.2}
-    load            {nfet 3.75 3.5}
-    gain            {nfet 4.8 1.2}
-    hysteresis      {nfet 1.5 5}
-    switch          {nfet 0.5 0.5}
-    first_pulldown  {nfet 0.5 0.5}
-    second_pulldown {nfet 1   0.5}
+    pair            {pfet_01v8_lvt XINN1-4 XINP1-4 XPDUM1-4}
+    mirror          {pfet_01v8_lvt XBIAS1-8 XTAIL1-32 XSRC1-2 XHSRC}
+    pullup          {pfet_01v8_lvt XINV1P XINV2P}
+    load            {nfet_01v8_lvt XLOADA1-16 XLOADX1-16 XNDUM1-8}
+    gain            {nfet_01v8_lvt XGAIN}
+    hysteresis      {nfet_01v8_lvt XHDIO1-3 XHOUTA XHOUTX}
+    switch          {nfet_01v8_lvt XSWA XSWX}
+    first_pulldown  {nfet_01v8_lvt XINV1N}
+    second_pulldown {nfet_01v8_lvt XINV2N}
 }
 
 # input pair fingers: A on INN, B on INP, D a dummy on TAIL; the well is on VDD
@@ -105,6 +105,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # output folders
 set root [pwd]
+set sized [wurx::resolve wurx_comparator $kinds $root]
 file mkdir [file join $root build mag] [file join $root build gds]
 cd [file join $root build mag]
 
@@ -115,9 +116,7 @@ units internal
 snap internal
 
 # unit devices
-dict for {kind spec} $kinds {
-    wurx::device $kind {*}$spec
-}
+wurx::generate $sized
 
 load wurx_comparator -silent
 

@@ -1,9 +1,11 @@
-# device kinds: type, width, length (um)
+# device kinds, each a model and the devices of the design file that it draws
 set kinds {
-    detector {nfet 3.2 4.2}
-    sink     {nfet 4.8 2.8}
-    pullup   {pfet 1 6}
-    drop     {nfet 0.42 20}
+    detector {nfet_01v8_lvt XMD1-3 XMR1-4 XCD1-4 XCR1-4}
+    sink     {nfet_01v8_lvt XSD1-3 XSR1-3 XSB1}
+    pullup   {pfet_01v8_lvt XPB1-2 XUD XUR}
+    drop     {nfet_01v8_lvt XPD XPR}
+    rung     {res_xhigh_po_0p35 XRGD1-12 XRGR1-12}
+    plate    {cap_mim_m3_1 XCC XCR XCHD XCHR}
 }
 
 # groups of fingers: orient 0 stands the gate upright, 90 lays it on its side.
@@ -105,8 +107,6 @@ source [file join [file dirname [info script]] lib.tcl]
 # the cell builds in a folder of its own, because the comparator's script
 # clears every .mag file in build/mag
 set root [wurx::start wurx_detector]
-wurx::resistor rung res_xhigh_po_0p35 47
-wurx::capacitor plate cap_mim_m3_1 31.5 31.5
 
 load wurx_detector -silent
 

@@ -1,10 +1,12 @@
-# device kinds: type, width, length (um)
+# device kinds, each a model and the devices of the design file that it draws
 set kinds {
-    mirror  {pfet 4.8 8.4}
-    core    {nfet 4.8 2.8}
-    cascode {nfet 3.2 4.2}
-    startup {nfet 0.42 4.2}
-    inject  {nfet 0.42 2.1}
+    mirror      {pfet_01v8_lvt XPD1 XPM1 XVBP1 XPDUM1-2}
+    core        {nfet_01v8_lvt XND1-3 XNK1-12 XIB1-3 XKDUM1-4 XNDUM1-2}
+    cascode     {nfet_01v8_lvt XIBC1-6 XVBD1-3}
+    startup     {nfet_01v8_lvt XSUP1-20 XSUN1-2}
+    inject      {nfet_01v8_lvt XSUI}
+    rung        {res_xhigh_po_0p35 XRCORE1-6 XRVB1-25}
+    startup_cap {cap_mim_m3_1 XCSU}
 }
 
 # groups of fingers, one row each: orient 0 stands the gate upright, 90 lays it on its side
@@ -89,8 +91,6 @@ source [file join [file dirname [info script]] lib.tcl]
 # the cell builds in a folder of its own, because the comparator's script
 # clears every .mag file in build/mag
 set root [wurx::start wurx_reference]
-wurx::resistor rung res_xhigh_po_0p35 47
-wurx::capacitor startup_cap cap_mim_m3_1 10 10
 
 load wurx_reference -silent
 

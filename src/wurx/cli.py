@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import branches, generators, gmid, measure, netlist, spice
+from . import branches, generators, gmid, layout, measure, netlist, spice
 
 
 def sim(args):
@@ -53,6 +53,11 @@ def check_branches(args):
     findings = branches.check(args.design, args.folder, args.corner)
     print(branches.report(findings))
     return 0 if all(finding.passed for finding in findings) else 1
+
+
+def layout_sizes(args):
+    written = layout.write_sizes(args.design, args.folder, args.cell)
+    print(", ".join(spice.shown(path) for path in written))
 
 
 def write_json(args):
@@ -119,6 +124,12 @@ def main(argv=None):
     currents.add_argument("--folder", type=Path, help="the run folder; default build/branches")
     currents.set_defaults(action=check_branches)
 
+    sized = commands.add_parser("layout-sizes", help="write build/layout/CELL_sizes.tcl, the device sizes that a cell's layout script reads")
+    sized.add_argument("--design", type=Path, default=generators.DESIGN)
+    sized.add_argument("--folder", type=Path, default=layout.FOLDER)
+    sized.add_argument("--cell", action="append", help="one cell; default every cell with a script in layout/")
+    sized.set_defaults(action=layout_sizes)
+
     back = commands.add_parser("json", help="read SPICE subcircuits into a typed-pin design file")
     back.add_argument("netlist")
     back.add_argument("--out", help="the file to write; default the standard output")
@@ -134,7 +145,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.action(args) or 0
-    except (spice.SimulationError, measure.MeasureError, gmid.TableError, netlist.NetlistError, branches.BranchError) as error:
+    except (spice.SimulationError, measure.MeasureError, gmid.TableError, netlist.NetlistError, branches.BranchError,
+            layout.LayoutError) as error:
         print(f"wurx: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,3 @@
+set sizes {
+    XINN1 {pfet_01v8_lvt 12 5}
+}

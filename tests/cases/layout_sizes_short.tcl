@@ -1,0 +1,5 @@
+set cell wurx_comparator
+set sizes {
+    XINN1 {pfet_01v8_lvt 12 5}
+    XINP1 {pfet_01v8_lvt 12}
+}

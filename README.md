@@ -226,6 +226,13 @@ design/wurx_slice.json holds each cell as a typed-pin netlist (nets with roles, 
 
 `wurx compare` lists every difference between two netlists, SPICE or JSON, as circuits and exits with 1 when there is one. `wurx spice` writes the plain subcircuits of a design file and `wurx json` reads SPICE back.
 
+### Layout sizes
+
+Each cell is drawn by its Magic script in layout/, and every device size comes from the design file. `make layout` first writes build/layout/CELL_sizes.tcl with `wurx layout-sizes`, one line for each device with its kit model and its W and L in um (the length alone for a res_xhigh_po_0p35 segment), and then runs the script, which writes build/gds/CELL.gds. Each kind of unit device in a script names the devices of the design file that it draws, so a resized design file reaches the layout while placement, patterns and finger counts stay in the script. The script stops without a GDS when the sizes file is missing or garbled, when a named device is not in the design file or has another model, or when the devices of one kind differ in size. A new device or finger count still needs an edit of the script, and LVS holds the result to the schematic. doc/layout.rst lists the kinds.
+
+    .venv/bin/wurx layout-sizes --cell wurx_comparator
+    make layout
+
 ### Branch currents
 
 `make check-branches` (`wurx check-branches`) runs the operating point of wurx_slice at tt with RFIN quiet and holds every device of the design file to its intended state. Each conducting device names its branch and the branch's intended current, and the currents of a branch's devices are summed and held within 10 %. Devices recorded as off must carry under 0.2 nA, and dummies under 0.01 nA. A device that is in the netlist but not in the design file, or the other way round, fails. The check runs at a gmin of 1e-12 S, because sign-off's 1e-10 S adds about 0.1 nA per volt on every junction, a tenth of the smallest branch. It prints one line for each branch and each off device or dummy, and exits with 1 when any fails.
@@ -248,5 +255,5 @@ design/wurx_slice.json holds each cell as a typed-pin netlist (nets with roles, 
 | benches/ | ngspice testbenches, shared by signoff and the tool |
 | layout/ | Magic Tcl scripts, one per cell, a small Tcl library, and rules/ with the project's own KLayout deck for the guard ring |
 | signoff/ | the sign-off configuration, the copied limits file and pending |
-| doc/ | the design review table, and the descriptions of the gm/ID tables, of the netlist format and of the guard-ring deck |
+| doc/ | the design review table, and the descriptions of the gm/ID tables, of the netlist format, of the layout sizes and of the guard-ring deck |
 | tests/ | pytest tests, cases/ for inputs written here, fixtures/ for files copied from elsewhere and faults/ for planted patches |
