@@ -8,7 +8,7 @@ VENV := .venv
 VENV_HDL21 := .venv-hdl21
 CELLS := wurx_comparator wurx_reference wurx_detector
 
-.PHONY: all build venv tables netlists layout test check-branches check-guard-ring signoff clean help
+.PHONY: all build venv tables netlists layout test size check-branches check-guard-ring signoff clean help
 
 all: build
 
@@ -19,6 +19,7 @@ help:
 	@echo "make netlists   build/netlist/CELL.spice of every cell of design/wurx_slice.json, through hdl21"
 	@echo "make layout     build/gds/CELL.gds of every built cell, from its Magic script"
 	@echo "make test       all of the above, then the pytest tests"
+	@echo "make size       the sizer: the gm/ID first cut and the exploration around it into build/sizer/, and the first cut into design/wurx_slice.json"
 	@echo "make check-branches  every branch current of the slice at the tt rest point against design/wurx_slice.json"
 	@echo "make check-guard-ring  every deep n-well of build/gds/wurx_detector.gds in a closed p+ tap ring on VSS, by layout/rules/guard_ring.lydrc"
 	@echo "make signoff    all of the above, then signoff run on signoff/wurx_slice.toml"
@@ -66,7 +67,10 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl build/layout/%_sizes.tcl design/wur
 	test -s $@ || { tail -40 build/mag/$*.out; exit 1; }
 
 test: build
-	$(VENV)/bin/pytest -q
+	$(VENV)/bin/pytest -q -n 3 --dist loadfile
+
+size: venv tables
+	$(VENV)/bin/wurx size --design design/wurx_slice.json --write-design design/wurx_slice.json --folder build/sizer
 
 check-branches: netlists
 	$(VENV)/bin/wurx check-branches

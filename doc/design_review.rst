@@ -39,7 +39,7 @@ First review
      - Off pfet_01v8_lvt devices at ff or fs, 85 C and 1.3 V leak 0.3 to 0.6 uA per um at L = 0.35 um, so about 1.8 um of such devices fails the 1.5 uA row.
      - high
      - Every pfet that is off at rest has L of at least 1 um. In wurx_comparator these are the output inverter pfet (L = 1.2 um) and, while OUT is high, the first inverter pfet (L = 1.2 um). The hysteresis switches are nfets.
-     - test_off_pfet_leakage_at_ff_hot holds the tables' off-pfet leakage at ff, 85 C and 1.3 V against a separate ngspice run. wurx_reference has no pfet that is off at rest, and its off start-up nfets leak 0.065 nA at ff_hot (README, Reference). Not built yet for the slice (wurx_slice:spec:supply_current).
+     - test_off_pfet_leakage_at_ff_hot holds the tables' off-pfet leakage at ff, 85 C and 1.3 V against a separate ngspice run. wurx_reference has no pfet that is off at rest, and its off start-up nfets leak 0.065 nA at ff_hot (README, Reference). The supply_current row runs benches/current.sp on the three extracted cells at every corner, 1.0 and 1.3 V and -40, 27 and 85 C.
    * - R6
      - With VB from two diodes DET sits at 0.40 to 0.45 V at ss, -40 C and 1.0 V, and the comparator's PMOS tail is starved.
      - high
@@ -49,7 +49,7 @@ First review
      - The worst corner is near 0.5 uA, so doubling the reference's output mirror cannot fail the 1.5 uA row.
      - medium
      - The design is never made to draw more current. The mirror_doubled entry that names spec:supply_current will stay listed as a miss, and a second entry runs the branch-current proof.
-     - The mirror_doubled_branch fault, which doubles the comparator bias sink of wurx_reference in the design file and is caught by ``make check-branches`` in signoff (the comparator bias sink at +92 % at tt). The mirror_doubled entry is not built yet (project:fault:mirror_doubled).
+     - The mirror_doubled_branch fault, which doubles the comparator bias sink of wurx_reference in the design file and is caught by ``make check-branches`` in signoff (the comparator bias sink at +92 % at tt). The mirror_doubled entry, which names spec:supply_current, is listed as a miss (wurx_slice:faults:mirror_doubled).
    * - R8
      - The rms of DET over 200 us scatters by 12.7 %, so a 15 % check fails about a quarter of runs.
      - medium
@@ -59,7 +59,7 @@ First review
      - The xhigh_po resistor falls by about 13 % at 85 C on top of its low corner, so the reference current rises 1.6 times from tt to ff_hot.
      - medium
      - The current budget uses 1.6 times plus leakage and the mirrors' drain voltages. With the model card's coefficient applied by hand to the first cut, IBIAS spreads from 0.49 of its tt value at ss_cold to 1.74 times at ff_hot, wider than planned, and the reference's own rows take both ends into their bounds.
-     - The reference_ibias and reference_sink rows in signoff at every corner and at -40, 27 and 85 C, and ``make check-branches`` at tt. The slice's current row is not built yet (wurx_slice:spec:supply_current).
+     - The reference_ibias and reference_sink rows in signoff at every corner and at -40, 27 and 85 C, ``make check-branches`` at tt, and the supply_current row. ngspice leaves the resistor's coefficient out, so that row sees 1.4 and not 1.6 times the tt current at ff_hot.
    * - R10
      - MD's gate sits behind megohms and MR's gate on VB directly, so a 1.3 to 1.0 V step moves DET minus REF by 10.5 mV toward a '1'.
      - medium

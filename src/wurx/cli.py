@@ -1,8 +1,12 @@
 import argparse
+import collections
+import json
+import os
 import sys
+import time
 from pathlib import Path
 
-from . import branches, generators, gmid, layout, measure, netlist, spice
+from . import branches, explore, generators, gmid, layout, measure, netlist, runs, sizer, spice
 
 
 def sim(args):
@@ -58,6 +62,27 @@ def check_branches(args):
 def layout_sizes(args):
     written = layout.write_sizes(args.design, args.folder, args.cell)
     print(", ".join(spice.shown(path) for path in written))
+
+
+def size(args):
+    start = time.monotonic()
+    record = sizer.first_cut(args.design, args.folder)
+    print("\n".join(sizer.summary(record)))
+    if args.write_design:
+        sizer.write_design(record, args.write_design)
+        print(f"* design file {spice.shown(args.write_design)}, written from the first cut")
+
+    records = explore.explore(args.points, args.seed, args.folder / "first_cut_design.json", args.workers, args.folder,
+                              scaled_carrier=args.scaled_carrier)
+    print(explore.table(records))
+    failed = args.folder / "failed.jsonl"
+    tags = collections.Counter(json.loads(line)["tag"] for line in failed.read_text().splitlines()) if failed.is_file() else {}
+    total = len(records) * len(explore.BENCH_PARAMS)
+    by_tag = ", ".join(f"{tag} {count}" for tag, count in sorted(tags.items())) or "none"
+    print(f"runs: {total - sum(tags.values())} passed, {sum(tags.values())} failed ({by_tag}), of {total}")
+    print(f"* {spice.shown(args.folder / 'first_cut.json')}, {spice.shown(args.folder / 'exploration.jsonl')}, "
+          f"{spice.shown(failed)}, {spice.shown(args.folder / 'exploration.png')}")
+    print(f"size: {time.monotonic() - start:.0f} s with {args.workers} workers")
 
 
 def write_json(args):
@@ -130,6 +155,16 @@ def main(argv=None):
     sized.add_argument("--cell", action="append", help="one cell; default every cell with a script in layout/")
     sized.set_defaults(action=layout_sizes)
 
+    sizing = commands.add_parser("size", help="the gm/ID first cut of the three cells and the Latin-hypercube exploration around it, into build/sizer/")
+    sizing.add_argument("--design", type=Path, default=generators.DESIGN, help="the design file whose topology is sized")
+    sizing.add_argument("--write-design", type=Path, help="also write the first cut as a design file here")
+    sizing.add_argument("--folder", type=Path, default=sizer.FOLDER)
+    sizing.add_argument("--points", type=int, default=explore.COUNT, help="points of the Latin hypercube")
+    sizing.add_argument("--seed", type=int, default=explore.SEED, help="seed of the Latin hypercube")
+    sizing.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs at once, one thread each; default the cores")
+    sizing.add_argument("--scaled-carrier", action="store_true", help="run the detector's 433 MHz burst on the 43.3 MHz carrier")
+    sizing.set_defaults(action=size)
+
     back = commands.add_parser("json", help="read SPICE subcircuits into a typed-pin design file")
     back.add_argument("netlist")
     back.add_argument("--out", help="the file to write; default the standard output")
@@ -146,7 +181,7 @@ def main(argv=None):
     try:
         return args.action(args) or 0
     except (spice.SimulationError, measure.MeasureError, gmid.TableError, netlist.NetlistError, branches.BranchError,
-            layout.LayoutError) as error:
+            layout.LayoutError, sizer.SizingError, explore.ExploreError, runs.UntaggedFailure) as error:
         print(f"wurx: {error}", file=sys.stderr)
         return 1
 

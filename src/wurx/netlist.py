@@ -256,7 +256,7 @@ def loads(text, source="<json>"):
         obj = json.loads(text)
     except json.JSONDecodeError as error:
         raise NetlistError(f"{source}: not valid JSON at line {error.lineno} column {error.colno}: {error.msg}") from None
-    _keys(source, "the design", obj, ("cells",))
+    _keys(source, "the design", obj, ("cells",), ("written_by",))
     if not isinstance(obj["cells"], dict) or not obj["cells"]:
         _fail(source, "the design", "cells must be an object holding at least one cell")
     cells = {name: cell_from_json(cell, name, source) for name, cell in obj["cells"].items()}

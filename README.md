@@ -190,12 +190,95 @@ At the schematic level the detector gives the figures below at each corner of th
 
 Every corner started from a 1 us and from a 1 ms supply ramp. ngspice leaves out the resistor's temperature coefficient, so the silicon current would be lower at ss_cold and higher at ff_hot than these figures.
 
+## Sizer
+
+`make size` (`wurx size`) sizes the three cells in two steps, the gm/ID first cut and a Latin-hypercube exploration around it, and writes everything into build/sizer/. It then writes the first cut into design/wurx_slice.json, which names `wurx size` as its writer. The committed design file is the signed-off design, whose sizes were set by hand and differ from the first cut (table below). The layout scripts hold the signed-off finger counts, so the layouts and sign-off do not follow a first cut with other counts, and `git checkout design/wurx_slice.json` restores the signed-off design.
+
+    make size
+    .venv/bin/wurx size --points 4 --workers 2 --scaled-carrier --folder build/sizer_try
+
+| Output | Contents |
+|---|---|
+| build/sizer/first_cut.json | every device group with the rule that sized it, the table lookups, the numbers in and out and every clamp |
+| build/sizer/first_cut_design.json | the first cut as a design file, each device with its predicted gm, ID, gm/ID and region and its branch's intended current |
+| build/sizer/exploration.jsonl | one line per point: its scales, its clamps, every figure, the margin of each binding row and the smallest |
+| build/sizer/failed.jsonl | one line per failed run: its point, job, run folder, tag, log line and exit status |
+| build/sizer/exploration.png | the smallest margin against the supply current, and the comparator delay against the OUT load |
+
+### First cut
+
+The first cut takes the topology, nets, rest states and branch names from the design file and sizes every transistor, resistor and capacitor at tt from the specification, the budgets of the plan and the gm/ID tables. The sizing plan is held as data in src/wurx/sizer.py. Matched devices are counts of one unit finger, whose W is a table width inside one model bin, and the inversion coefficient is the current over the current at which gm/ID falls to 0.618 of its weak-inversion peak.
+
+| Rule | Devices | Size |
+|---|---|---|
+| offset budget | sinks, MD and MR, input pair, loads | area 2 (Avt / sigma)^2, fingers and W nearest the target inversion coefficient |
+| output resistance | mirrors | L where gds/ID is within 20 % of its value at 20 um |
+| line step | VB feed | L of at least 4 um |
+| leakage | devices off at rest | W 0.42 um, the shortest L under 0.02 nA at tt and 0.2 nA at ff, 85 C, and pfet L of at least 1 um |
+| segments | core and VB resistors | delta Vgs / I and 0.2 V / I, in 47 um segments of 346.45 kohm |
+
+A size held at the smallest model (nfet W 0.42 um, pfet L 0.35 um), at the largest length in the tables (20 um) or at the off-pfet rule is recorded as clamped. The start-up devices, the gate ladders and the start-up capacitor have no budget in the plan and keep the designer's sizes, with the reason recorded.
+
+| Group | Signed off, W/L x count | First cut | Reason |
+|---|---|---|---|
+| reference core, bias sinks, detector sinks (XND, XNK, XIB, XSD, XSR, XSB) | 4.8/2.8 x 3, 12, 3, 3, 3, 1 | 1.1/5.25 x 7, 28, 7, 7, 7, 3 | inversion coefficient 0.03 (the signed-off sinks sit at 0.01), 40 um2 per sink |
+| reference pfet mirror (XPD, XPM, XVBP) | 4.8/8.4 | 2.8/8.2 | inversion coefficient 1, L past the 5.9 um knee |
+| MD, MR and the sense copies | 3.2/4.2 x 3, 4, 4, 4 | 2.8/4.8 x 3, 4, 4, 4 | the same area per finger, inversion coefficient 0.021 against 0.05 |
+| comparator input pair | 12/5 x 4 | 20/2.05 x 4 | 160 um2 from the offset budget (240 signed off), widest table width |
+| comparator mirror load | 3.75/3.5 x 16 | 0.9/6.05 x 11 | 60 um2 from the offset budget (210 signed off) |
+| comparator bias, tail and sources | 2/6 | 0.95/20 | inversion coefficient 1 not reached inside the tables, L clamped at 20 um |
+| second stage XGAIN | 4.8/1.2 | 0.42/1.35 | the smallest gate that carries 6.25 nA at node A, W clamped |
+| output inverters | 1/1.2 (pfet), 0.5/0.5 and 1/0.5 (nfet) | 0.42/4.35 and 0.42/0.2 | leakage rule |
+| core and VB resistors | 6 and 25 segments | 6 and 22 segments | 2.15 Mohm and 7.67 Mohm |
+
+In the run of tests/test_sizer.py (build/tests/sizer/) the predicted ID and gm of every conducting device of the first cut agreed with an ngspice operating point at tt within +1.2 to +3.7 %, except the gm of XGAIN (-37.3 %) and XSWA (+22.1 %), which sit in triode between the tables' VDS points of 0 and 50 mV and are listed misses. Off devices and dummies stayed under their bounds. A first cut takes about 20 s.
+
+### Exploration
+
+The exploration scales the first cut over a Latin hypercube (scipy's `qmc.LatinHypercube`, seed 433, 20 points; `--seed` and `--points` change them, and the points depend on the count as well as the seed) and runs three benches on the schematic of every point at tt.
+
+| Axis | Range | Applied as |
+|---|---|---|
+| W | 0.3 to 3.0 | a factor on the W of every MOSFET |
+| L | 0.7 to 1.5 | a factor on the L of every MOSFET |
+| bias | 0.3 to 3.0 | the reference's core resistor length divided by it, because the current is proportional to Ut / R |
+| load | 10 fF to 100 pF, logarithmic | the capacitor on OUT |
+
+Scaled sizes are clamped to the kit's lvt models (W of at least 0.42 um, nfet L of at least 0.15 um, pfet L of at least 0.35 um, L of at most 20 um), and a pfet that is off at rest keeps L of at least 1 um. Every clamp is recorded with its point. The bias axis leaves the VB ladder as drawn, so VB and DET move with it.
+
+| Bench | Parameters | Figures used |
+|---|---|---|
+| current | cload, probe=1 | idd_ua, pair_gm_id, load_gm_id |
+| detector | amp=0.05 | shift_mv |
+| comparator | cload, t_edge=400u | offset_mv, hysteresis_mv, delay_us |
+
+A margin is (limit - value) / |limit| against a max and (value - limit) / |limit| against a min, the lesser where a row has both, so it is positive when the row is met. The offset row takes the bench's offset less and plus 3 sigma of a Pelgrom estimate of the input pair and the mirror load (10.9 and 5.46 mV um), with the load referred to the input by its gm/ID over the pair's. A point that lacks any of the four margins has no smallest margin. One point takes about 240 s of ngspice at tt, 215 s of it in the detector's 433 MHz burst; `--scaled-carrier` runs that burst at 43.3 MHz, which brings a point to about 65 s.
+
+### Runs and the failed list
+
+The sizer's runs go through spicelib in a pool of `--workers` threads (default: the cores), one ngspice thread and one run folder a run, and `runs: 7 done, 1 failed, of 60` is printed as each ends. The sign-off options hold (gmin of 1e-10 S). A failed run gets one tag, read from its log and exit status, and the first that applies is taken.
+
+| Tag | Given when |
+|---|---|
+| timeout | the run's guard (600 s, 1800 s for the detector) stopped ngspice |
+| singular_matrix | an analysis failed after a singular matrix that no later stepping recovered |
+| no_convergence | any other analysis failed (timestep too small, iteration limit, simulation aborted) |
+| no_output_port | a measure failed, or the run ended cleanly without printing every wanted figure |
+| sim_error | any other error line (unknown subcircuit or model, syntax, missing include, control-block error) |
+
+ngspice exits with 0 when an analysis of a control block fails, so the tags come from the log. A singular matrix or a failed stepping that a later method recovers is not a failure, because passing benches print such lines. A run that fails without matching a tag stops the sizer before the waiting runs start, with the run folder and the log's last line. tests/test_runs.py holds each tag to a deck of tests/cases/tag_*.sp that makes ngspice fail that way.
+
+### Supply current bench
+
+benches/current.sp wires the three cells as wurx_slice does, with RFIN at 0 V and cload on OUT, and prints idd_ua, the current out of VDD at the operating point, with DET, REF and OUT. With t_charge above 0 it also prints idd_tran_ua, the supply charge of a quiet transient over its length, and with probe=1 (schematic only) the gm/ID of one unit of the comparator's input pair and of its load. At tt on the schematic it read 279.8 nA, 4.1 % above the 268.8 nA that the design file intends for the conducting branches drawn from VDD, and idd_tran_ua over 200 us agreed with idd_ua within 0.0001 % (tests/test_explore.py). Sign-off's supply_current row runs it on the three extracted cells at every corner, at 1.0 and 1.3 V and at -40, 27 and 85 C. In a sign-off run of that row alone (36 runs) it read 0.159 to 0.433 uA, the most at ff_hot, 85 C and 1.3 V, against the row's 1.5 uA and the stretch row's 0.5 uA. The wurx_slice layout does not exist yet, so the top level's wiring is not in that figure.
+
 ## Set-up and use
 
 The machine must provide ngspice, Magic, netgen, KLayout, GNU make, patch and PDK_ROOT with sky130A. The project also needs the sign-off command `signoff`, which judges what the project builds and is never edited here. Only its last line SIGNOFF PASS means signed off.
 
     make          # venv, gm/ID tables, netlists and the layout of every built cell, into build/
-    make test     # the same, then the pytest tests
+    make test     # the same, then the pytest tests, three test files at a time
+    make size     # the sizer, into build/sizer/, and the first cut into design/wurx_slice.json
 
 The sign-off run on what was built is part of .ci/run, which also prints signoff/pending. `make help` lists every target with a line each.
 
@@ -249,7 +332,7 @@ Each cell is drawn by its Magic script in layout/, and every device size comes f
 
 | Folder | Contents |
 |---|---|
-| src/wurx/ | the package: ngspice runs at the corners of the specification, reading of figures, the gm/ID tables, the typed-pin netlists and templates/ for the netlist fallback |
+| src/wurx/ | the package: ngspice runs at the corners of the specification, reading of figures, the gm/ID tables, the typed-pin netlists and templates/ for the netlist fallback, the layout sizes, and the sizer with its runner |
 | design/ | the design file wurx_slice.json |
 | generators/ | the hdl21 generators and their requirements |
 | benches/ | ngspice testbenches, shared by signoff and the tool |
