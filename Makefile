@@ -8,7 +8,7 @@ VENV := .venv
 VENV_HDL21 := .venv-hdl21
 CELLS := wurx_comparator wurx_reference wurx_detector
 
-.PHONY: all build venv tables netlists layout test size check-branches check-guard-ring signoff clean help
+.PHONY: all build venv tables netlists layout test size resize check-branches check-guard-ring signoff clean help
 
 all: build
 
@@ -20,6 +20,7 @@ help:
 	@echo "make layout     build/gds/CELL.gds of every built cell, from its Magic script"
 	@echo "make test       all of the above, then the pytest tests"
 	@echo "make size       the sizer: the gm/ID first cut and the exploration around it into build/sizer/, and the first cut into design/wurx_slice.json"
+	@echo "make resize     the sizer again from the gm/ID first cut with the CI budgets, and the Optuna refinement, into build/sizer/"
 	@echo "make check-branches  every branch current of the slice at the tt rest point against design/wurx_slice.json"
 	@echo "make check-guard-ring  every deep n-well of build/gds/wurx_detector.gds in a closed p+ tap ring on VSS, by layout/rules/guard_ring.lydrc"
 	@echo "make signoff    all of the above, then signoff run on signoff/wurx_slice.toml"
@@ -71,6 +72,9 @@ test: build
 
 size: venv tables
 	$(VENV)/bin/wurx size --design design/wurx_slice.json --write-design design/wurx_slice.json --folder build/sizer
+
+resize: venv tables
+	$(VENV)/bin/wurx resize --design design/wurx_slice.json --folder build/sizer
 
 check-branches: netlists
 	$(VENV)/bin/wurx check-branches

@@ -1,5 +1,5 @@
 wurx_slice testbench: supply current at rest, from the operating point and from the supply charge
-.param vdd=1.2 cload=1p t_charge=0 probe=0
+.param vdd=1.2 cload=1p t_charge=0 probe=0 tail=0
 
 VDD vdd 0 {vdd}
 VRF rfin 0 0
@@ -13,7 +13,7 @@ CLOAD out 0 {cload}
 * the reference also has a zero-current state
 .nodeset v(nbias)=0.3 v(vb)=0.55 v(ibias)={vdd-0.55} v(det)=0.22 v(ref)=0.23
 
-.csparam t_charge={t_charge} probe={probe}
+.csparam t_charge={t_charge} probe={probe} tail={tail}
 
 .control
 set noaskquit
@@ -36,6 +36,13 @@ if probe
   let pair_gm_id = (abs(pair_inp) + abs(pair_inn))/2
   let load_gm_id = (abs(load_a) + abs(load_x))/2
   print pair_gm_id load_gm_id
+end
+
+* the comparator's tail node, for the headroom of its pair. Extracted netlists may name it otherwise, so
+* this runs on the schematic only.
+if tail
+  let tail_v = v(xcomparator.tail)
+  print tail_v
 end
 
 * supply charge over a transient at rest, which must agree with the operating point

@@ -69,7 +69,7 @@ First review
      - sky130-hdl21 appears to write the default length for res_xhigh_po_0p35, a scaled exploration point can fall below the smallest model, and the balanced margins are 7.8 to 8.8 mV before half the hysteresis.
      - low
      - The cross-path netlist test compares resistor lengths and multipliers, sizes are clamped and recorded as clamped, and the margin budget uses the lower figures.
-     - test_both_paths_keep_lengths_and_multipliers (see N4). The sizer's clamp and the margin budget are not built yet (project:tool:sizer, wurx_slice:spec:pattern_yield).
+     - test_both_paths_keep_lengths_and_multipliers (see N4). The first cut and the exploration record every clamp (tests/test_sizer.py and tests/test_explore.py, with points just past and just inside each clamp). The margin budget waits for the pattern bench (wurx_slice:spec:pattern_yield).
 
 Second review
 -------------
@@ -135,7 +135,7 @@ Review of the changed plan
      - At rest some devices carry picoamperes (a switch that is off, the output inverters) and dummies none, so a relative 10 % check of every device cannot pass.
      - medium
      - The design file records each device's rest state (conducting, off or dummy) and each conducting device's branch and intended branch current. Branches are held within 10 %, off devices under 0.2 nA and dummies under 0.01 nA.
-     - ``make check-branches`` and tests/test_branches.py, with a branch just past 10 % high and low, an off device and a dummy just over their bounds, and a device missing from either side.
+     - ``make check-branches`` and tests/test_branches.py, with a branch just past 10 % high and low, an off device and a dummy just over their bounds, and a device missing from either side. ``make check-branches`` also holds ID and gm of each of the 145 conducting devices within 10 % of the prediction that ``wurx predict`` wrote from the gm/ID tables, and tests/test_predictions.py runs that proof (every device passed at tt).
 
 Findings of the comparator work
 -------------------------------

@@ -78,7 +78,8 @@ def runs():
             return error
     with ThreadPoolExecutor(8) as pool:
         futures = {name: pool.submit(run, name) for name in CASES | FAILING}
-        futures[None] = pool.submit(spice.run_deck, DECK, spice.corner("tt"), FOLDER / "schematic_tt", CELLS)
+        futures[None] = pool.submit(spice.run_deck, DECK, spice.corner("tt"), FOLDER / "schematic_tt", CELLS,
+                                    timeout=3600)
         yield futures
 
 

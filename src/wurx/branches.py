@@ -47,8 +47,13 @@ def vector(path, device):
     return "i_" + "_".join(path + (device.name.lower(),))
 
 
-def deck(written, top=TOP):
-    """An operating-point deck of the top cell at rest that prints the drain current of every MOSFET, in nA."""
+def gm_vector(path, device):
+    return "g_" + "_".join(path + (device.name.lower(),))
+
+
+def deck(written, top=TOP, gm=False):
+    """An operating-point deck of the top cell at rest that prints the drain current of every MOSFET, in nA,
+    and with gm its gm, in uS."""
     lines = [f"{top} at rest, drain current of every device", ".param vdd=1.2", "VDD vdd 0 {vdd}", "VRF rfin 0 0",
              f"XTOP vdd 0 rfin out {top}", "CLOAD out 0 1p"]
     lines.append(".nodeset " + " ".join(f"v(xtop.{node})={value}" for node, value in NODESET.items()))
@@ -57,19 +62,22 @@ def deck(written, top=TOP):
         kind = "nfet" if device.type == "nmos" else "pfet"
         probe = ".".join(("xtop",) + path + (device.name.lower(), f"msky130_fd_pr__{kind}_01v8_lvt"))
         lines += [f"let {vector(path, device)} = 1e9*abs(@m.{probe}[id])", f"print {vector(path, device)}"]
+        if gm:
+            lines += [f"let {gm_vector(path, device)} = 1e6*abs(@m.{probe}[gm])", f"print {gm_vector(path, device)}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def measure_currents(design_path=generators.DESIGN, folder=None, corner_name="tt", netlist_path=None):
-    """{vector: nA} of every device of the built netlist at the operating point of the corner."""
+def measure_currents(design_path=generators.DESIGN, folder=None, corner_name="tt", netlist_path=None, gm=False):
+    """{vector: nA} of every device of the built netlist at the operating point of the corner, and with gm
+    {gm vector: uS} as well."""
     netlist_path = Path(netlist_path or generators.FOLDER / f"{TOP}.spice")
     written = netlist.read_spice_file(netlist_path)
     if TOP not in written.cells:
         raise BranchError(f"{netlist_path} holds no {TOP}")
     folder = spice.run_folder(folder or spice.ROOT / "build" / "branches")
     path = folder / "branches.sp"
-    path.write_text(deck(written))
+    path.write_text(deck(written, gm=gm))
     return written, spice.run_deck(path, spice.corner(corner_name), folder, [netlist_path])
 
 
@@ -116,17 +124,78 @@ def judge(design, written, currents, top=TOP):
     return findings
 
 
+@dataclasses.dataclass
+class DeviceFinding:
+    where: str
+    predicted: tuple | None
+    measured: tuple | None
+    passed: bool
+    note: str = ""
+
+    def line(self):
+        figures = []
+        for index, (name, form) in enumerate((("ID", "9.4f"), ("gm", "9.5f"))):
+            predicted = "" if self.predicted is None else format(self.predicted[index], form)
+            measured = "" if self.measured is None else format(self.measured[index], form)
+            deviation = (f"{100 * (self.measured[index] / self.predicted[index] - 1):+7.1f} %"
+                         if self.predicted and self.measured and self.predicted[index] else "")
+            figures.append(f"{name} {predicted:>9} {measured:>9} {deviation:>9}")
+        return f"{'pass' if self.passed else 'FAIL'}  {self.where:<58} {'  '.join(figures)}  {self.note}".rstrip()
+
+
+def predicted_point(device):
+    """(ID in nA, gm in uS) that the design file predicts for a device, or None."""
+    predicted = device.predicted or {}
+    values = tuple(predicted.get(key) for key in ("id_na", "gm_us"))
+    if all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in values):
+        return tuple(float(value) for value in values)
+    return None
+
+
+def judge_devices(design, figures, top=TOP):
+    """Findings for every conducting device: its ID and gm against its prediction."""
+    findings = []
+    for path, cell, device in walk(design, top):
+        if device.rest != "conducting":
+            continue
+        where = f"{cell.name} {'.'.join(path + (device.name.lower(),))}"
+        predicted = predicted_point(device)
+        names = vector(path, device), gm_vector(path, device)
+        measured = tuple(figures[name] for name in names) if all(name in figures for name in names) else None
+        if predicted is None:
+            findings.append(DeviceFinding(where, None, measured, False, "conducting, but no predicted ID and gm"))
+        elif measured is None:
+            findings.append(DeviceFinding(where, predicted, None, False, "missing from the operating point"))
+        else:
+            passed = all(abs(value / goal - 1) <= TOLERANCE for value, goal in zip(measured, predicted))
+            findings.append(DeviceFinding(where, predicted, measured, passed))
+    if not findings:
+        raise BranchError(f"{top} has no conducting device to check")
+    return findings
+
+
 def check(design_path=generators.DESIGN, folder=None, corner_name="tt", netlist_path=None):
+    """Findings for every branch and every off device or dummy, followed by one for every conducting device."""
     design = netlist.load(design_path)
-    written, currents = measure_currents(design_path, folder, corner_name, netlist_path)
-    return judge(design, written, currents)
+    written, figures = measure_currents(design_path, folder, corner_name, netlist_path, gm=True)
+    return judge(design, written, figures) + judge_devices(design, figures)
 
 
 def report(findings):
+    rows = [finding for finding in findings if not isinstance(finding, DeviceFinding)]
+    devices = [finding for finding in findings if isinstance(finding, DeviceFinding)]
     lines = [f"      {'branch or device':<58} {'intended':>9} {'measured':>9} {'off by':>9}  (nA)"]
-    lines += [finding.line() for finding in findings]
-    failed = sum(not finding.passed for finding in findings)
-    lines.append(f"check-branches: {len(findings) - failed} of {len(findings)} passed, {failed} failed "
+    lines += [finding.line() for finding in rows]
+    if devices:
+        columns = f"{'predicted':>9} {'measured':>9} {'off by':>9}"
+        lines.append(f"      {'conducting device':<58} ID {columns}  gm {columns}  (nA, uS)")
+        lines += [finding.line() for finding in devices]
+    failed = sum(not finding.passed for finding in rows)
+    lines.append(f"check-branches: {len(rows) - failed} of {len(rows)} passed, {failed} failed "
                  f"(conducting branches within {TOLERANCE:.0%}, off devices and dummies under their bounds)")
+    if devices:
+        failed = sum(not finding.passed for finding in devices)
+        lines.append(f"check-branches: {len(devices) - failed} of {len(devices)} devices passed, {failed} failed "
+                     f"(ID and gm of every conducting device within {TOLERANCE:.0%} of its prediction)")
     return "\n".join(lines)
 

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import branches, explore, generators, gmid, layout, measure, netlist, runs, sizer, spice
+from . import branches, explore, generators, gmid, layout, measure, netlist, predict, refine, runs, sizer, spice
 
 
 def sim(args):
@@ -59,6 +59,10 @@ def check_branches(args):
     return 0 if all(finding.passed for finding in findings) else 1
 
 
+def predictions(args):
+    print("\n".join(predict.run(args.design, args.write)))
+
+
 def layout_sizes(args):
     written = layout.write_sizes(args.design, args.folder, args.cell)
     print(", ".join(spice.shown(path) for path in written))
@@ -83,6 +87,30 @@ def size(args):
     print(f"* {spice.shown(args.folder / 'first_cut.json')}, {spice.shown(args.folder / 'exploration.jsonl')}, "
           f"{spice.shown(failed)}, {spice.shown(args.folder / 'exploration.png')}")
     print(f"size: {time.monotonic() - start:.0f} s with {args.workers} workers")
+
+
+def resize(args):
+    start = time.monotonic()
+    record = sizer.first_cut(args.design, args.folder)
+    print(f"* first cut of {len(record['groups'])} groups in {record['seconds']:.1f} s, {spice.shown(args.folder / 'first_cut.json')}")
+
+    records = explore.explore(args.points, args.seed, args.folder / "first_cut_design.json", args.workers, args.folder,
+                              scaled_carrier=True)
+    print(explore.table(records))
+
+    result = refine.refine(args.folder, args.trials, args.seed, workers=args.workers)
+    failed = args.folder / "failed.jsonl"
+    tags = collections.Counter(json.loads(line)["tag"] for line in failed.read_text().splitlines()) if failed.is_file() else {}
+    by_tag = ", ".join(f"{tag} {count}" for tag, count in sorted(tags.items())) or "none"
+    for entry in result["history"]:
+        print(f"{entry['family']:<16} W {entry['W']:<7g} L {entry['L']:<7g} trial {entry['chosen']} of {entry['trials']}, "
+              f"{entry['failed']} failed, {entry['infeasible']} infeasible, least margin {entry['value']:.4f} "
+              f"({' '.join(entry['binding'])})")
+    print(f"* refined design {result['refined']} from point {result['start']['point']}, {result['where']}")
+    print(refine.table(result))
+    print(f"* failed runs: {by_tag}, in {spice.shown(failed)}; trials in {result['storage']}")
+    print(f"resize: {time.monotonic() - start:.0f} s with {args.workers} workers")
+    return 1 if result["misses"] else 0
 
 
 def write_json(args):
@@ -149,6 +177,11 @@ def main(argv=None):
     currents.add_argument("--folder", type=Path, help="the run folder; default build/branches")
     currents.set_defaults(action=check_branches)
 
+    foreseen = commands.add_parser("predict", help="predict gm, ID, gm/ID and region of every conducting device at tt from the gm/ID tables")
+    foreseen.add_argument("--design", type=Path, default=generators.DESIGN)
+    foreseen.add_argument("--write", action="store_true", help="write the predictions into the design file's predicted entries")
+    foreseen.set_defaults(action=predictions)
+
     sized = commands.add_parser("layout-sizes", help="write build/layout/CELL_sizes.tcl, the device sizes that a cell's layout script reads")
     sized.add_argument("--design", type=Path, default=generators.DESIGN)
     sized.add_argument("--folder", type=Path, default=layout.FOLDER)
@@ -164,6 +197,15 @@ def main(argv=None):
     sizing.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs at once, one thread each; default the cores")
     sizing.add_argument("--scaled-carrier", action="store_true", help="run the detector's 433 MHz burst on the 43.3 MHz carrier")
     sizing.set_defaults(action=size)
+
+    again = commands.add_parser("resize", help="rerun the sizer from the gm/ID first cut with the CI budgets and print every binding row at tt")
+    again.add_argument("--design", type=Path, default=generators.DESIGN, help="the design file whose topology is sized")
+    again.add_argument("--folder", type=Path, default=sizer.FOLDER)
+    again.add_argument("--points", type=int, default=refine.CI_POINTS, help="points of the Latin hypercube")
+    again.add_argument("--trials", type=int, default=refine.CI_TRIALS, help="Optuna trials for each refined family")
+    again.add_argument("--seed", type=int, default=refine.SEED, help="seed of the Latin hypercube and of the samplers")
+    again.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs at once, one thread each; default the cores")
+    again.set_defaults(action=resize)
 
     back = commands.add_parser("json", help="read SPICE subcircuits into a typed-pin design file")
     back.add_argument("netlist")
@@ -181,7 +223,7 @@ def main(argv=None):
     try:
         return args.action(args) or 0
     except (spice.SimulationError, measure.MeasureError, gmid.TableError, netlist.NetlistError, branches.BranchError,
-            layout.LayoutError, sizer.SizingError, explore.ExploreError, runs.UntaggedFailure) as error:
+            layout.LayoutError, sizer.SizingError, predict.PredictionError, explore.ExploreError, refine.RefineError, runs.UntaggedFailure) as error:
         print(f"wurx: {error}", file=sys.stderr)
         return 1
 

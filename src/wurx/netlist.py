@@ -698,3 +698,12 @@ def spice_lines(text):
 def _canonical(word):
     value = spice_number(word) if isinstance(word, str) else word
     return word if value is None else float(f"{value:.12g}")
+
+
+def dump_written(design, path, written_by):
+    """Write a design file that names the command that wrote it, and read it back."""
+    text = dumps(design).replace('{\n  "cells": {', "{\n" + f'  "written_by": {json.dumps(written_by)},\n' + '  "cells": {', 1)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    load(path)
+    return Path(path)

@@ -918,12 +918,7 @@ def write_design(record, path):
             nets += [netlist.Net(f"{prefix}{index}") for index in range(1, entry["count"])
                      if f"{prefix}{index}" not in {net.name for net in nets}]
         cell.nets = nets
-    text = netlist.dumps(design)
-    text = text.replace('{\n  "cells": {', "{\n" + f'  "written_by": {json.dumps(record["written_by"] + " from " + record["design"])},\n' + '  "cells": {', 1)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
-    netlist.load(path)
-    return Path(path)
+    return netlist.dump_written(design, path, record["written_by"] + " from " + record["design"])
 
 
 def expand(template, entry, dropped):

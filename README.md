@@ -233,6 +233,8 @@ A size held at the smallest model (nfet W 0.42 um, pfet L 0.35 um), at the large
 
 In the run of tests/test_sizer.py (build/tests/sizer/) the predicted ID and gm of every conducting device of the first cut agreed with an ngspice operating point at tt within +1.2 to +3.7 %, except the gm of XGAIN (-37.3 %) and XSWA (+22.1 %), which sit in triode between the tables' VDS points of 0 and 50 mV and are listed misses. Off devices and dummies stayed under their bounds. A first cut takes about 20 s.
 
+`wurx predict --design design/wurx_slice.json --write` predicts ID, gm, gm/ID and region of every conducting device of the signed-off design at tt from the gm/ID tables alone and writes them into the design file's `predicted` entries, which `make check-branches` then holds to the operating point. A branch's current is shared evenly by the fingers of each group of devices with the same terminals, and a device in series carries the whole branch. The node levels at rest are held as data in src/wurx/predict.py: diode nodes come from the tables, and DET, REF and VB from the plan. Below the tables' first VDS step of 50 mV, gm/ID is extrapolated from the steps at 50 and 100 mV, because the tables interpolate ID and gm linearly from zero there. The pair's body bias of 0.55 V is looked up at the tables' 0.4 V.
+
 ### Exploration
 
 The exploration scales the first cut over a Latin hypercube (scipy's `qmc.LatinHypercube`, seed 433, 20 points; `--seed` and `--points` change them, and the points depend on the count as well as the seed) and runs three benches on the schematic of every point at tt.
@@ -253,6 +255,82 @@ Scaled sizes are clamped to the kit's lvt models (W of at least 0.42 um, nfet L 
 | comparator | cload, t_edge=400u | offset_mv, hysteresis_mv, delay_us |
 
 A margin is (limit - value) / |limit| against a max and (value - limit) / |limit| against a min, the lesser where a row has both, so it is positive when the row is met. The offset row takes the bench's offset less and plus 3 sigma of a Pelgrom estimate of the input pair and the mirror load (10.9 and 5.46 mV um), with the load referred to the input by its gm/ID over the pair's. A point that lacks any of the four margins has no smallest margin. One point takes about 240 s of ngspice at tt, 215 s of it in the detector's 433 MHz burst; `--scaled-carrier` runs that burst at 43.3 MHz, which brings a point to about 65 s.
+
+`make size` in a clean clone of the sizer's commit took 1202 s on this eight-core machine, 766 s of it in `wurx size` with 8 workers and most of the rest in the gm/ID tables. All 60 runs passed and none failed. Eight of the 20 points met every binding row at tt, the best (point 12, W x 1.58, L x 0.77, bias x 1.17) with a smallest margin of 0.212 on comparator_offset. detector_shift bound at 16 of the 20 points, and the worst point (6, 73 pF on OUT) missed comparator_delay at 31.1 us.
+
+### Refinement
+
+`make resize` (`wurx resize`) runs the whole sizer again into build/sizer/ with the CI budgets: the gm/ID first cut, an exploration on the 43.3 MHz carrier and the Optuna refinement. It does not write design/wurx_slice.json. It prints every binding row at tt with its margin, then every miss, and exits with 1 when there is a miss.
+
+The refinement starts from the exploration's point with the greatest smallest margin among those whose DET and REF sit at least 4 Ut above VSS at tt (any point when none does), because W and L cannot lift DET back once the bias scale has pulled it down. W and L are refined one family of unit fingers at a time, in the order of the table below. The families are read from build/sizer/first_cut.json. Every device of a family takes the same W and L, so matched devices move together, and every ratio stays a count of fingers. Sizes are clamped as the exploration clamps them. The off devices, the second stage and the sense path are not refined.
+
+| Family | Devices | W factor | L factor |
+|---|---|---|---|
+| follower | XMD, XMR, XCD, XCR, XVBD, XIBC | 0.5 to 2.0 | 0.7 to 1.4 |
+| pair | XINN, XINP and their dummies | 0.5 to 2.0 | 0.7 to 1.4 |
+| load | XLOADA, XLOADX and their dummies | 0.5 to 2.0 | 0.7 to 1.4 |
+| comparator pfet | XBIAS, XTAIL, XSRC, XHSRC | 0.5 to 2.0 | 0.7 to 1.4 |
+| nbias | XND, XNK, XIB, XSD, XSR, XSB and dummies | 0.5 to 2.0 | 0.7 to 1.4 |
+| reference pfet | XPD, XPM, XVBP and dummies | 0.5 to 2.0 | 0.7 to 1.4 |
+
+Each family is an Optuna study with the TPE sampler, seeded with 433 plus the family's place in the order, whose first 4 trials are random. Trials are asked 4 at a time and their runs share one pool. The design carried in from the previous family is entered as trial 0. A feasible trial is chosen by its objective, and when no trial is feasible the one with the least total violation is chosen, trial 0 winning a tie.
+
+The objective is the least normalised margin over supply_current, detector_shift, comparator_offset and comparator_delay at tt and ss_cold, with the exploration's margins, the offset through its Pelgrom estimate and 1 pF on OUT. Each constraint is normalised so that a value above 0 makes the trial infeasible (Optuna's `Trial.set_constraint`).
+
+| Constraint | Where | Limit |
+|---|---|---|
+| supply current | ff_hot, and fs at 85 C and 1.3 V | under 1.5 uA |
+| VDD less the comparator's TAIL | every corner of the specification | at least 5 Ut |
+| DET and REF above VSS | every corner of the specification | at least 4 Ut |
+
+A trial takes 11 runs: the current bench at the six corners and at fs, 85 C, 1.3 V (with tail=1, and probe=1 at tt and ss_cold), and the detector bench on the 43.3 MHz carrier and the comparator bench at tt and ss_cold. A trial with a failed run is told to Optuna as failed, and the run joins failed.jsonl with its tag. The refined design keeps the first cut's predicted gm and ID, which the refinement does not recompute. The yield proxy of the plan is not a constraint yet, because the Monte Carlo step does not exist.
+
+| Budget | make resize (CI budgets) | Full |
+|---|---|---|
+| exploration points | 4 | 20 |
+| trials for each family | 2 | 12 |
+| trials asked at once | 4 | 4 |
+
+| Output | Contents |
+|---|---|
+| build/sizer/refine.db | every trial in Optuna's SQLite storage, one study for each family, with its figures, margins, constraints, clamps and conditions |
+| build/sizer/refinement.json | the start point, the choice made in each family and the final figures, margins and misses |
+| build/sizer/refined_design.json | the refined design, whose written_by names `wurx resize` and the start point's design file |
+| build/sizer/refine/ | one folder for each trial, with its design, netlists and runs |
+
+The output of one `make resize` in the working tree of the refinement's commit (build/sizer/, 714 s with 8 workers, 432 s of it in `wurx resize` and the rest in installing the venv again and rebuilding the gm/ID tables) was:
+
+    point     W     L  bias  load pF  idd nA shift mV  offset band mV delay us   least  binding row
+        0  1.18  0.79  0.36    0.333   119.1    11.29   -5.06 to 4.81     4.43   0.129  detector_shift
+        1  2.44  1.08  1.21   0.0307   350.1    11.04   -3.26 to 2.71     4.36   0.104  detector_shift  clamped
+        2  0.34  1.15  2.96     15.3  1014.2     8.18   -6.65 to 8.10     7.89  -0.349  comparator_offset  clamped
+        3  1.70  1.35  2.10     1.35   632.1     9.23   -3.37 to 3.12     2.82  -0.077  detector_shift  clamped
+    refine: start point 1, least margin 0.1043 (tt detector_shift), feasible
+    refine: follower W 6.6341 L 3.8457 from trial 1, least margin 0.2213 (tt detector_shift)
+    refine: pair W 43.0568 L 2.7168 from trial 2, least margin 0.2229 (tt detector_shift)
+    refine: load W 2.1979 L 6.5586 from trial 0, least margin 0.2229 (tt detector_shift)
+    refine: comparator pfet W 2.32 L 20 from trial 0, least margin 0.2229 (tt detector_shift)
+    refine: nbias W 4.2127 L 6.4004 from trial 2, least margin 0.2241 (tt detector_shift)
+    refine: reference pfet W 6.838 L 8.8893 from trial 0, least margin 0.2241 (tt detector_shift)
+    follower         W 6.6341  L 3.8457  trial 1 of 2, 0 failed, 0 infeasible, least margin 0.2213 (tt detector_shift)
+    pair             W 43.0568 L 2.7168  trial 2 of 2, 0 failed, 0 infeasible, least margin 0.2229 (tt detector_shift)
+    load             W 2.1979  L 6.5586  trial 0 of 2, 0 failed, 0 infeasible, least margin 0.2229 (tt detector_shift)
+    comparator pfet  W 2.32    L 20      trial 0 of 2, 0 failed, 0 infeasible, least margin 0.2229 (tt detector_shift)
+    nbias            W 4.2127  L 6.4004  trial 2 of 2, 0 failed, 0 infeasible, least margin 0.2241 (tt detector_shift)
+    reference pfet   W 6.838   L 8.8893  trial 0 of 2, 0 failed, 0 infeasible, least margin 0.2241 (tt detector_shift)
+    * refined design build/sizer/refined_design.json from point 1, rows at tt and ss_cold, current at ff_hot, fs_hot (fs_hot: fs, 1.3 V, 85 C), headroom at every corner of the specification, schematic, OUT load 1pF, detector at 43.3 MHz
+    row                       value at tt          limit   margin
+    supply_current              0.3404 uA    at most 1.5   0.7731
+    detector_shift               12.24 mV    at least 10   0.2241
+    comparator_offset    -3.21 to 2.71 mV        -6 to 6   0.4654
+    comparator_delay             4.615 us     at most 20   0.7692
+    misses: none
+    * failed runs: none, in build/sizer/failed.jsonl; trials in build/sizer/refine.db
+    resize: 432 s with 8 workers
+
+### Final design
+
+The design signed off in CI is the committed design/wurx_slice.json, whose sizes were set by hand before the sizer existed and which the layouts draw. It differs from the sizer's output for two reasons. The first cut sizes the sinks for an inversion coefficient of 0.03 and the comparator's pair and load from the offset budget alone, which gives other finger counts than the layouts hold (table under First cut). The refined design of `make resize` meets every binding row and constraint of the refinement with a least margin of 0.224, but it keeps the first cut's finger counts, which the layouts do not draw, and its predictions are still the first cut's, so it is not taken. The committed design meets every constraint of the refinement with more margin: in the run of tests/test_refine.py that evaluates it (build/tests/test_benches_judge_the_committed_design/), its least margin at tt and ss_cold was 0.289 (detector_shift at tt, 12.89 mV), the supply current 279.8 nA at tt, 0.434 uA at ff_hot and 0.394 uA at fs, 85 C, 1.3 V, the comparator delay 4.73 us at tt and 7.19 us at ss_cold with 1 pF, and DET 164 mV at ss_cold. Its predictions of gm and ID come from `wurx predict` and are held by `make check-branches`.
 
 ### Runs and the failed list
 
@@ -279,6 +357,7 @@ The machine must provide ngspice, Magic, netgen, KLayout, GNU make, patch and PD
     make          # venv, gm/ID tables, netlists and the layout of every built cell, into build/
     make test     # the same, then the pytest tests, three test files at a time
     make size     # the sizer, into build/sizer/, and the first cut into design/wurx_slice.json
+    make resize   # the whole sizer again with the CI budgets, printing every binding row at tt
 
 The sign-off run on what was built is part of .ci/run, which also prints signoff/pending. `make help` lists every target with a line each.
 
@@ -319,6 +398,8 @@ Each cell is drawn by its Magic script in layout/, and every device size comes f
 ### Branch currents
 
 `make check-branches` (`wurx check-branches`) runs the operating point of wurx_slice at tt with RFIN quiet and holds every device of the design file to its intended state. Each conducting device names its branch and the branch's intended current, and the currents of a branch's devices are summed and held within 10 %. Devices recorded as off must carry under 0.2 nA, and dummies under 0.01 nA. A device that is in the netlist but not in the design file, or the other way round, fails. The check runs at a gmin of 1e-12 S, because sign-off's 1e-10 S adds about 0.1 nA per volt on every junction, a tenth of the smallest branch. It prints one line for each branch and each off device or dummy, and exits with 1 when any fails.
+
+The check also holds ID and gm of every conducting device within 10 % of the prediction that the design file records for it, reading gm from `@m...[gm]`, and prints one line for each device with both figures. A conducting device without a prediction fails, as does one missing from the operating point, and a second summary line counts the devices. In the run of tests/test_predictions.py (build/tests/predictions/) every one of the 145 conducting devices passed at tt, with ID between -6.9 and +3.7 % and gm between -6.9 and +3.4 % of its prediction.
 
 ### Guard ring
 
