@@ -71,7 +71,7 @@ def test_predicted_current_agrees_with_the_operating_point(first_cut, rest, cell
 def test_predicted_gm_agrees_with_the_operating_point(first_cut, rest, cell, group):
     design, _, figures = rest
     for path, device in devices_of(design, cell, group, first_cut):
-        measured = figures[sizer.gm_vector(path, device)]
+        measured = figures[branches.gm_vector(path, device)]
         assert measure.agree_fraction(measured, device.predicted["gm_us"], TOLERANCE), \
             f"{device.name}: {device.predicted['gm_us']:.5f} uS predicted, {measured:.5f} uS simulated"
 

@@ -1,7 +1,7 @@
 import dataclasses
 from pathlib import Path
 
-from . import generators, netlist, spice
+from . import generators, measure, netlist, spice
 
 TOP = "wurx_slice"
 TOLERANCE = 0.10
@@ -167,7 +167,7 @@ def judge_devices(design, figures, top=TOP):
         elif measured is None:
             findings.append(DeviceFinding(where, predicted, None, False, "missing from the operating point"))
         else:
-            passed = all(abs(value / goal - 1) <= TOLERANCE for value, goal in zip(measured, predicted))
+            passed = all(measure.agree_fraction(value, goal, TOLERANCE) for value, goal in zip(measured, predicted))
             findings.append(DeviceFinding(where, predicted, measured, passed))
     if not findings:
         raise BranchError(f"{top} has no conducting device to check")

@@ -1,6 +1,4 @@
 import argparse
-import collections
-import json
 import os
 import sys
 import time
@@ -80,7 +78,7 @@ def size(args):
                               scaled_carrier=args.scaled_carrier)
     print(explore.table(records))
     failed = args.folder / "failed.jsonl"
-    tags = collections.Counter(json.loads(line)["tag"] for line in failed.read_text().splitlines()) if failed.is_file() else {}
+    tags = runs.failed_tags(failed)
     total = len(records) * len(explore.BENCH_PARAMS)
     by_tag = ", ".join(f"{tag} {count}" for tag, count in sorted(tags.items())) or "none"
     print(f"runs: {total - sum(tags.values())} passed, {sum(tags.values())} failed ({by_tag}), of {total}")
@@ -100,7 +98,7 @@ def resize(args):
 
     result = refine.refine(args.folder, args.trials, args.seed, workers=args.workers)
     failed = args.folder / "failed.jsonl"
-    tags = collections.Counter(json.loads(line)["tag"] for line in failed.read_text().splitlines()) if failed.is_file() else {}
+    tags = runs.failed_tags(failed)
     by_tag = ", ".join(f"{tag} {count}" for tag, count in sorted(tags.items())) or "none"
     for entry in result["history"]:
         print(f"{entry['family']:<16} W {entry['W']:<7g} L {entry['L']:<7g} trial {entry['chosen']} of {entry['trials']}, "

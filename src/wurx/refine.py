@@ -308,10 +308,6 @@ def attributes(design_path, score, figures, failed, clamps, where_text):
             "figures": figures, "failed": failed, "clamps": clamps, "reason": score.reason}
 
 
-def write_design(design, path, written_by):
-    return netlist.dump_written(design, path, written_by)
-
-
 def refine(folder=FOLDER, trials=TRIALS, seed=SEED, names=REFINED, workers=None, scaled_carrier=True, evaluate=None,
            progress=print, written_by="wurx resize (make resize)"):
     """Refine W and L family by family around the exploration's best point and write refined_design.json,
@@ -389,8 +385,8 @@ def refine(folder=FOLDER, trials=TRIALS, seed=SEED, names=REFINED, workers=None,
         progress(f"refine: {name} W {size['W']:g} L {size['L']:g} from trial {chosen.number}, least margin "
                  f"{current.value:.4f} ({' '.join(current.binding)})")
 
-    refined = write_design(design, folder / "refined_design.json",
-                           f"{written_by}, refinement of {spice.shown(start_path)}")
+    refined = netlist.dump_written(design, folder / "refined_design.json",
+                                     f"{written_by}, refinement of {spice.shown(start_path)}")
     record = {"written_by": written_by, "start": {"point": point["index"], "design": spice.shown(start_path),
                                                   "scales": point.get("scales"), "exploration_margin": point["smallest_margin"]},
               "seed": seed, "trials_per_family": trials, "batch": BATCH, "families": list(names),

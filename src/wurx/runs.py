@@ -1,3 +1,4 @@
+import collections
 import concurrent.futures
 import dataclasses
 import json
@@ -104,20 +105,7 @@ def classify(text, code, timed_out, wanted=()):
 
 
 def write(job):
-    """The deck as spice.run_deck writes it, with its conditions, in the job's folder."""
-    folder = spice.run_folder(job.folder)
-    title, body = spice.deck_body(job.deck)
-    values = {"vdd": job.corner.vdd} | dict(job.params)
-    spice.write_conditions(folder, {"deck": spice.shown(job.deck), "corner": dataclasses.asdict(job.corner),
-                                    "seed": job.seed, "params": values,
-                                    "netlists": [spice.netlist_source(cell) for cell in job.cells],
-                                    "options": spice.options()})
-    text = [title, spice.header(job.corner, job.seed)]
-    text += [f'.include "{Path(cell).resolve()}"' for cell in job.cells]
-    text += [body, *(f".param {name}={value}" for name, value in values.items()), ".end", ""]
-    netlist = folder / "run.sp"
-    netlist.write_text("\n".join(text))
-    return netlist
+    return spice.write_deck(job.deck, job.corner, job.folder, job.cells, job.params, job.seed)
 
 
 def run(job):
@@ -202,3 +190,11 @@ def record_failed(path, outcome, point):
     with path.open("a") as file:
         file.write(text)
     return path
+
+
+def failed_tags(path):
+    """{tag: count} of a failed list; an absent list holds none."""
+    path = Path(path)
+    if not path.is_file():
+        return collections.Counter()
+    return collections.Counter(json.loads(line)["tag"] for line in path.read_text().splitlines() if line.strip())

@@ -952,22 +952,13 @@ def first_cut(design_path=generators.DESIGN, folder=FOLDER, corner_name="tt", li
 
 # rest point in ngspice
 
-def gm_vector(path, device):
-    return "g_" + "_".join(path + (device.name.lower(),))
-
-
 def rest_deck(written, top=branches.TOP):
     """An operating-point deck of the top cell at rest that prints the drain current (nA) and gm (uS) of
-    every MOSFET."""
-    lines = branches.deck(written, top).splitlines()
+    every MOSFET, and the bias nodes."""
+    lines = branches.deck(written, top, gm=True).splitlines()
     end = lines.index(".endc")
-    extra = []
-    for path, _, device in branches.walk(written, top):
-        kind = "nfet" if device.type == "nmos" else "pfet"
-        probe = ".".join(("xtop",) + path + (device.name.lower(), f"msky130_fd_pr__{kind}_01v8_lvt"))
-        extra += [f"let {gm_vector(path, device)} = 1e6*@m.{probe}[gm]", f"print {gm_vector(path, device)}"]
-    extra += ["let det_v = v(xtop.det)", "let ref_v = v(xtop.ref)", "let vb_v = v(xtop.vb)", "let nbias_v = v(xtop.nbias)",
-              "print det_v ref_v vb_v nbias_v"]
+    extra = ["let det_v = v(xtop.det)", "let ref_v = v(xtop.ref)", "let vb_v = v(xtop.vb)", "let nbias_v = v(xtop.nbias)",
+             "print det_v ref_v vb_v nbias_v"]
     lines[0] = f"{top} at rest, drain current and gm of every device"
     return "\n".join(lines[:end] + extra + lines[end:]) + "\n"
 

@@ -158,8 +158,8 @@ def run_folder(folder):
     return folder
 
 
-def run_deck(deck, corner, folder, cells=(), params=None, seed=None, timeout=600):
-    """Run a bench deck at a corner in its own folder and return the figures it printed."""
+def write_deck(deck, corner, folder, cells=(), params=None, seed=None):
+    """The bench deck as run at a corner, folder/run.sp, with its conditions."""
     folder = run_folder(folder)
     title, body = deck_body(deck)
     values = {"vdd": corner.vdd} | dict(params or {})
@@ -171,6 +171,13 @@ def run_deck(deck, corner, folder, cells=(), params=None, seed=None, timeout=600
     text += [body, *(f".param {name}={value}" for name, value in values.items()), ".end", ""]
     netlist = folder / "run.sp"
     netlist.write_text("\n".join(text))
+    return netlist
+
+
+def run_deck(deck, corner, folder, cells=(), params=None, seed=None, timeout=600):
+    """Run a bench deck at a corner in its own folder and return the figures it printed."""
+    netlist = write_deck(deck, corner, folder, cells, params, seed)
+    folder = netlist.parent
     code = NGspiceSimulator.run(netlist, timeout=timeout, cwd=folder, exe_log=True)
     log = netlist.with_suffix(".log")
     if not log.is_file():
