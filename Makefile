@@ -7,8 +7,10 @@ PYTHON ?= python3.11
 VENV := .venv
 VENV_HDL21 := .venv-hdl21
 CELLS := wurx_comparator wurx_reference wurx_detector
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+SAMPLES ?= 500
 
-.PHONY: all build venv tables netlists layout test size resize check-branches check-guard-ring signoff clean help
+.PHONY: all build venv tables netlists layout extracted test size resize yield check-branches check-guard-ring signoff clean help
 
 all: build
 
@@ -21,6 +23,8 @@ help:
 	@echo "make test       all of the above, then the pytest tests"
 	@echo "make size       the sizer: the gm/ID first cut and the exploration around it into build/sizer/, and the first cut into design/wurx_slice.json"
 	@echo "make resize     the sizer again from the gm/ID first cut with the CI budgets, and the Optuna refinement, into build/sizer/"
+	@echo "make extracted  build/extracted/CELL.spice, the netlists that sign-off extracts from each layout"
+	@echo "make yield      500 mismatch samples (SAMPLES=N) of the margin bench at ss_1v0 on the extracted cells, into build/yield/"
 	@echo "make check-branches  every branch current of the slice at the tt rest point against design/wurx_slice.json"
 	@echo "make check-guard-ring  every deep n-well of build/gds/wurx_detector.gds in a closed p+ tap ring on VSS, by layout/rules/guard_ring.lydrc"
 	@echo "make signoff    all of the above, then signoff run on signoff/wurx_slice.toml"
@@ -75,6 +79,14 @@ size: venv tables
 
 resize: venv tables
 	$(VENV)/bin/wurx resize --design design/wurx_slice.json --folder build/sizer
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds signoff/wurx_slice.toml
+	signoff extract signoff/wurx_slice.toml $*
+
+yield: venv extracted
+	$(VENV)/bin/wurx yield --samples $(SAMPLES) --corner ss_1v0 --seed 1000 $(EXTRACTED:%=--cell %) --folder build/yield
 
 check-branches: netlists
 	$(VENV)/bin/wurx check-branches

@@ -69,7 +69,7 @@ First review
      - sky130-hdl21 appears to write the default length for res_xhigh_po_0p35, a scaled exploration point can fall below the smallest model, and the balanced margins are 7.8 to 8.8 mV before half the hysteresis.
      - low
      - The cross-path netlist test compares resistor lengths and multipliers, sizes are clamped and recorded as clamped, and the margin budget uses the lower figures.
-     - test_both_paths_keep_lengths_and_multipliers (see N4). The first cut and the exploration record every clamp (tests/test_sizer.py and tests/test_explore.py, with points just past and just inside each clamp). The margin budget waits for the pattern bench (wurx_slice:spec:pattern_yield).
+     - test_both_paths_keep_lengths_and_multipliers (see N4). The first cut and the exploration record every clamp (tests/test_sizer.py and tests/test_explore.py, with points just past and just inside each clamp). The own row hysteresis_band holds the hysteresis between 1.6 and 3.1 mV at every corner on the extracted comparator, so half of it takes at most half the least '1' margin, and the hysteresis_switch_grounded fault fails it. The margin budget waits for the pattern bench (wurx_slice:spec:pattern_yield).
 
 Second review
 -------------
@@ -291,3 +291,26 @@ Findings of the detector layout
      - high
      - The sense path of the README's Detector section, whose turn-on is set by a copy of MD against VB and so follows MD's Vgs. Limiting its drop current to 6 sink units cut the undershoot but gave 30.7 us at ss_cold, so the drop is not limited.
      - The strong_carrier_recovery row (benches/recovery.sp) on the extracted cells, and characterisation runs outside the committed benches for the rejected paths. Mismatch of the sense threshold and the pattern bench at 0.5 V are not run yet (project:case:strong_carrier).
+
+Third review, of the built cells
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - R17
+     - At ff_hot the rest gap REF minus DET is 11.41 mV, because the threshold n Ut ln (4/3) grows with temperature, while the shift of a 60 mV burst falls to 14.76 mV. With the upper trip point at 1.33 mV a '1' clears it by about 0.66 mV without mismatch, and the detector's own mismatch (MD, MR, their sinks and the sense pull-ups) spreads the rest gap with a sigma near 1.9 mV, so about 38 % of parts would miss a 60 mV '1' at 85 C. No row saw it, because pattern_corners runs without mismatch and pattern_yield at ss_1v0 only.
+     - high
+     - The yield proxy (benches/margin.sp and `wurx yield`) draws the mismatch of the whole slice in one sample and runs at every corner. The threshold ratio and the areas of MR, the sinks and the pull-ups are re-centred in the design-repair work, which the proxy measures. The refinement of `wurx resize` holds the proxy at ss_1v0 as a constraint.
+     - The proxy at every corner on the extracted cells, 40 samples each (README, Yield). Without mismatch the proxy gives the '1' a margin of 1.24 mV at ff_hot on the schematic (gap 11.41 mV, differential shift 14.01 mV, upper trip point 1.35 mV). With mismatch the yield at ff_hot is 0.625 (25 of 40, margin_one 0.86 mV mean, 2.08 mV sigma), listed as project:yield:ff_hot, and 1.000 at ss_1v0 with a rest-gap sigma of 2.08 mV. CI runs 40 samples at ss_1v0.
+   * - R18
+     - In the ff_hot burst REF rose by 1.05 mV while DET rose by 14.66 mV, because DET couples into VB through the sense copies, whose body is on DET, and VB reaches MR's gate through its ladder. The shift that the comparator sees is about 7 % below the detector bench's shift_mv.
+     - medium
+     - Every margin uses the differential shift, DET minus REF less its rest value, which the margin bench prints as diff_shift_mv. No filter is added on VB, because the matched ladders carry VB to both gates alike.
+     - benches/margin.sp, and tests/test_margin_bench.py, which holds the proxy's '1' margin at tt with seed 1 against the least DET minus REF overdrive of a direct transient of one '1' bit and one '0' bit at the same seed within 1 mV (10.733 against 10.740 mV at 60 mV peak, and -1.609 against -1.607 mV at 30 mV, where OUT stayed low), and the differential shift on the scaled carrier against the same burst at 43.3 MHz within 3 %.

@@ -1,4 +1,5 @@
 import copy
+import json
 import math
 import re
 
@@ -9,6 +10,7 @@ from wurx import branches, generators, measure, netlist, spice
 from conftest import ROOT
 
 DESIGN = ROOT / "design" / "wurx_slice.json"
+VANISHED = ROOT / "tests" / "cases" / "branches_vanished.json"
 
 
 @pytest.fixture(scope="module")
@@ -90,7 +92,67 @@ def test_conducting_device_without_a_branch_and_a_split_branch(design):
     changed.cells["wurx_detector"].device("XSD2").predicted = {"branch": "DET sink", "branch_na": 30}
     notes = [finding.note for finding in failed(branches.judge(changed, changed, intended_currents(design)))]
     assert "conducting, but no intended branch current" in notes
-    assert "its devices give 2 intended currents" in notes
+    assert "its devices intend 30 nA" in notes
+
+
+# declared branches
+
+def test_declared_branch_without_its_device_fails_on_its_own_line():
+    design = netlist.load(VANISHED)
+    currents = {"i_xmirror_xdio1": 5.0, "i_xmirror_xdio2": 5.0, "i_xmirror_xout": 5.0, "i_xmirror_xpb": 0.0}
+    findings = branches.judge(design, design, currents, top="case_top")
+    assert [(finding.where, finding.note) for finding in failed(findings)] == [
+        ("case_mirror xmirror: pull-up", "no conducting device in the operating point")]
+    assert failed(findings)[0].line().startswith("FAIL  case_mirror xmirror: pull-up")
+    assert len(findings) == 4
+
+
+def test_device_of_an_undeclared_branch_fails(design):
+    changed = copy.deepcopy(design)
+    del changed.cells["wurx_detector"].branches["REF sense pull-up"]
+    found = [(finding.where, finding.note) for finding in failed(branches.judge(changed, changed, intended_currents(design)))]
+    assert found == [("wurx_detector xdetector.xur", "its branch 'REF sense pull-up' is not declared in wurx_detector")]
+
+
+@pytest.mark.parametrize("declared, passes", [(4.9, True), (4.8999, False), (4.9001, False)])
+def test_device_current_against_the_declared_one(design, declared, passes):
+    changed = copy.deepcopy(design)
+    changed.cells["wurx_detector"].branches["REF sense pull-up"] = declared
+    found = failed(branches.judge(changed, changed, intended_currents(design)))
+    assert (found == []) == passes
+    if not passes:
+        assert [(finding.where, finding.note) for finding in found] == [
+            ("wurx_detector xdetector: REF sense pull-up", "its devices intend 4.9 nA")]
+
+
+def test_every_branch_of_the_design_file_is_declared(design):
+    named = {(cell.name, device.predicted["branch"]) for _, cell, device in branches.walk(design, branches.TOP)
+             if device.rest == "conducting"}
+    declared = {(cell.name, name) for _, cell in branches.instances(design, branches.TOP) for name in cell.branches}
+    assert named == declared
+    assert len(declared) == 30
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda cell: cell.update(branches={"pull-up": 5}), "cell case_mirror: branches must be a list"),
+    (lambda cell: cell["branches"][2].pop("current_na"), "cell case_mirror, a branch: current_na missing"),
+    (lambda cell: cell["branches"][2].update(current_na=0), "branch pull-up: current_na must be a positive number"),
+    (lambda cell: cell["branches"][2].update(current_na="5"), "branch pull-up: current_na must be a positive number"),
+    (lambda cell: cell["branches"][2].update(name=" "), "branch name ' ' is not a name"),
+    (lambda cell: cell["branches"][2].update(name="output"), "branch output declared twice"),
+    (lambda cell: cell["branches"][2].update(colour="red"), "cell case_mirror, a branch: unknown key colour"),
+])
+def test_garbled_branch_table_fails(edit, message):
+    obj = json.loads(VANISHED.read_text())
+    edit(obj["cells"]["case_mirror"])
+    with pytest.raises(netlist.NetlistError, match=re.escape(message)):
+        netlist.loads(json.dumps(obj))
+
+
+def test_branch_table_round_trips(design):
+    text = VANISHED.read_text()
+    assert netlist.dumps(netlist.loads(text)) == text
+    assert netlist.dumps(design) == DESIGN.read_text()
 
 
 def test_garbled_design_file_fails(tmp_path):
@@ -100,12 +162,22 @@ def test_garbled_design_file_fails(tmp_path):
         branches.check(garbled, tmp_path / "run")
 
 
-def test_no_branch_fails(design):
+def test_no_declared_branch_fails(design):
     empty = copy.deepcopy(design)
     for cell in empty.cells.values():
         cell.devices = [device for device in cell.devices if device.type == "other" or device.rest != "conducting"]
-    with pytest.raises(branches.BranchError, match="no conducting branch"):
+        cell.branches = {}
+    with pytest.raises(branches.BranchError, match="declares no branch"):
         branches.judge(empty, empty, {})
+
+
+def test_declared_branches_without_conducting_devices_fail(design):
+    empty = copy.deepcopy(design)
+    for cell in empty.cells.values():
+        cell.devices = [device for device in cell.devices if device.type == "other" or device.rest != "conducting"]
+    currents = {name: 0.0 for name in intended_currents(empty)}
+    notes = [finding.note for finding in failed(branches.judge(empty, empty, currents))]
+    assert notes == ["no conducting device in the operating point"] * 30
 
 
 @pytest.fixture(scope="module")
@@ -117,6 +189,21 @@ def test_every_branch_holds_at_the_tt_rest_point(design, rest_point):
     written, currents = rest_point
     findings = branches.judge(design, written, currents)
     assert failed(findings) == [], branches.report(failed(findings))
+
+
+def test_slice_without_its_ref_pull_up_fails_that_branch(design, tmp_path):
+    copied = copy.deepcopy(design)
+    detector = copied.cells["wurx_detector"]
+    detector.devices = [device for device in detector.devices if device.name != "XUR"]
+    path = netlist.dump_written(copied, tmp_path / "design.json", "tests/test_branches.py, XUR deleted")
+    generators.build(path, tmp_path / "netlist", "jinja2", report=None)
+    findings = branches.check(path, tmp_path / "run", netlist_path=tmp_path / "netlist" / f"{branches.TOP}.spice")
+    rows = [finding for finding in findings if isinstance(finding, branches.Finding)]
+    lines = branches.report(findings).splitlines()
+    assert len(rows) == 81
+    assert ("wurx_detector xdetector: REF sense pull-up", "no conducting device in the operating point") in \
+        [(finding.where, finding.note) for finding in failed(rows)]
+    assert any(line.startswith("FAIL  wurx_detector xdetector: REF sense pull-up") for line in lines)
 
 
 def test_core_current_against_hand_calculation(rest_point):

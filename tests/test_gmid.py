@@ -44,7 +44,7 @@ def cases():
         for device in gmid.DEVICES:
             for quantity in gmid.QUANTITIES:
                 reason = MISSES.get((name, device, quantity))
-                marks = [pytest.mark.xfail(reason=reason, strict=False)] if reason else []
+                marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)] if reason else []
                 found.append(pytest.param(name, device, quantity, marks=marks, id=f"{name}-{device}-{quantity}"))
     return found
 
@@ -69,10 +69,11 @@ def test_lookup_between_table_points_matches_ngspice(operating_points, name, dev
 
 BIN_EDGE = ("1 um is a bin edge, and ngspice puts a width given by a parameter in the lower bin, whose leakage "
             "at ff is 7 % higher")
+BIN_EDGE_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=BIN_EDGE)
 
 
 @pytest.mark.parametrize("width, length", [(4.0, 0.35), (4.0, 1.0), (0.8, 0.35), (0.8, 1.0),
-                                           pytest.param(1.0, 1.0, marks=pytest.mark.xfail(reason=BIN_EDGE, strict=False))])
+                                           pytest.param(1.0, 1.0, marks=BIN_EDGE_MISS)])
 def test_off_pfet_leakage_at_ff_hot(run_folder, width, length):
     corner = spice.corner("ff_hot")
     simulated = spice.run_deck(LEAKAGE, corner, run_folder, params={"w": width, "l": length})["leakage_na"] / width
@@ -80,6 +81,15 @@ def test_off_pfet_leakage_at_ff_hot(run_folder, width, length):
     looked_up = 1e9 * table.lookup("id", w=width, l=length, vgs=0, vds=1.3, vsb=0, temp=85) / width
     assert corner.process == "ff" and corner.vdd == 1.3 and corner.temp == 85
     assert measure.agree_fraction(looked_up, simulated, 0.02), f"table {looked_up:.4g} nA/um, ngspice {simulated:.4g} nA/um"
+
+
+def test_listed_misses_expect_only_their_assertion():
+    sets = cases() + [case for mark in test_off_pfet_leakage_at_ff_hot.pytestmark for case in mark.args[1]
+                      if isinstance(case, type(pytest.param(None)))]
+    marks = [getattr(mark, "mark", mark) for case in sets for mark in case.marks]
+    assert [mark.name for mark in marks] == ["xfail"] * (len(MISSES) + 1)
+    for mark in marks:
+        assert (mark.kwargs.get("strict"), mark.kwargs.get("raises")) == (True, AssertionError), mark.kwargs["reason"]
 
 
 @pytest.mark.parametrize("target", [6.0, 12.0, 18.0, 24.0])

@@ -1,6 +1,8 @@
 import copy
 import dataclasses
 import json
+import re
+import subprocess
 import time
 
 import pytest
@@ -52,7 +54,7 @@ def circuit(design):
     cells = {}
     for name, cell in design.cells.items():
         devices = [dataclasses.replace(device, rest=None, predicted=None) for device in cell.devices]
-        cells[name] = dataclasses.replace(cell, devices=devices)
+        cells[name] = dataclasses.replace(cell, devices=devices, branches={})
     return netlist.Design(cells)
 
 
@@ -232,6 +234,160 @@ def test_node_names_are_case_blind():
     assert [pin.net for pin in cell.device("XN3").pins] == ["Tail", "A", "VSS", "VSS"]
 
 
+# constructs of outside netlists
+
+def test_expression_values_are_kept():
+    cell = netlist.read_spice_file(CASES / "reader_expression_values.sp").cells["wurx_values"]
+    values = {device.name: (device.model, device.params) for device in cell.devices}
+    assert values == {"C1": (None, {"value": "CAPACITOR_1"}), "C0": (None, {"value": "CAPACITOR_0"}),
+                      "r1": (None, {"value": "RZ*2"}), "I1": (None, {"value": "IBIAS"}),
+                      "I2": (None, {"value": "ib*2"}), "V1": (None, {"value": "vref"})}
+    written = netlist.to_spice(netlist.loads(netlist.dumps(netlist.Design({"wurx_values": cell}))))
+    assert "C1 P N 'CAPACITOR_1'\nC0 P N 'CAPACITOR_0'\nr1 P N 'RZ*2'\nI1 P N dc 'IBIAS'\nI2 P N dc 'ib*2'\n" in written
+    assert netlist.read_spice(written).cells["wurx_values"] == cell
+    quoted = netlist.read_spice(".subckt wurx_x P N\nC1 P N '2p'\n.ends\n").cells["wurx_x"]
+    assert quoted.devices[0].params == {"value": pytest.approx(2e-12)}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("r1 P N RZ", "r1: RZ is neither a number nor a kit device"),
+    ("C1 P N cmim", "C1: cmim is neither a number nor a kit device"),
+    ("L1 P N {}", "L1: the value {} is empty"),
+    ("I1 P N 2uA+", "I1: 2uA+ is not a number, an expression in quotes or braces, or a parameter name"),
+    ("V1 P N dc 1.2.3", "V1: 1.2.3 is not a number"),
+])
+def test_value_that_is_not_read_is_named(line, message):
+    with pytest.raises(netlist.NetlistError, match=re.escape(f"<spice>: line 2: {message}")):
+        netlist.read_spice(f".subckt wurx_values P N\n{line}\n.ends\n")
+
+
+def test_slash_comments_are_comments():
+    cell = netlist.read_spice_file(CASES / "reader_slash_comments.sp").cells["wurx_divider"]
+    assert [(device.name, [pin.net for pin in device.pins], device.params) for device in cell.devices] == [
+        ("R1", ["TOP", "MID"], {"value": 10000}), ("R2", ["MID", "BOT"], {"value": 10000})]
+
+
+def test_inline_comments_end_the_line():
+    cell = netlist.read_spice_file(CASES / "reader_inline_comments.sp").cells["wurx_inline"]
+    assert [device.params for device in cell.devices] == [
+        {"value": 1000, "m": 1}, {"value": 2000, "m": 2}, {"value": 3000}, {"value": 4000, "m": 1}]
+    kept = netlist.read_spice(".subckt wurx_x P N\nR1 P N$1 1k\nR2 N$1 N 1k\n.ends\n").cells["wurx_x"]
+    assert [net.name for net in kept.nets] == ["P", "N", "N$1"]
+
+
+def test_dollar_in_a_control_section_ends_the_line_only_before_a_blank():
+    text = '.control\necho "half_v = $&half_v" $ printed\n.endc\nR1 a b 1k $&half_v\n'
+    assert netlist.statements(text) == [(1, [".control"]), (2, ["echo", '"half_v = $&half_v"']), (3, [".endc"]),
+                                        (4, ["R1", "a", "b", "1k"])]
+
+
+def test_names_are_case_blind():
+    design = netlist.read_spice_file(CASES / "reader_case_blind.sp")
+    assert list(design.cells) == ["nmoscs", "wurx_pair"]
+    pair = design.cells["wurx_pair"]
+    assert [(device.name, device.model, [pin.net for pin in device.pins]) for device in pair.devices] == [
+        ("x1", "nmoscs", ["OUTP", "INP", "TAIL"]), ("x2", "nmoscs", ["OUTN", "INN", "TAIL"])]
+    assert design.cells["nmoscs"].device("XM1").params == {"W": 1, "L": 0.5, "nf": 2}
+    assert "x2 OUTN INN TAIL nmoscs\n" in netlist.to_spice(design)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt wurx_a X Y\nR1 X Y 1k\n.ends\n.subckt WURX_A X Y\nR1 X Y 1k\n.ends\n", "line 4: subcircuit WURX_A is defined twice"),
+    (".subckt wurx_a X Y\nXN X Y Y Y sky130_fd_pr__nfet_01v8_lvt w=1 l=1 W=2\n.ends\n", "line 2: XN: W given twice"),
+    (".subckt wurx_a X x\nR1 X x 1k\n.ends\n", "subcircuit wurx_a names a port twice"),
+])
+def test_names_differing_in_case_only_collide(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read_spice(text)
+
+
+def test_width_in_metres_is_refused():
+    with pytest.raises(netlist.NetlistError) as raised:
+        netlist.read_spice_file(CASES / "reader_metre_widths.sp")
+    assert str(raised.value) == (f"{CASES / 'reader_metre_widths.sp'}: line 3: XM1: W = 1.05e-06 um is below the kit's "
+                                 f"smallest, 0.15 um; it looks like metres (1.05 um)")
+
+
+@pytest.mark.parametrize("sizes, expected", [
+    ("w=0.15 l=1000", {"W": 0.15, "L": 1000}),
+    ("w=1000 l=0.15", {"W": 1000, "L": 0.15}),
+    ("w=0.1499 l=1", "W = 0.1499 um is below the kit's smallest, 0.15 um"),
+    ("w=1 l=1000.5", "L = 1000.5 um is above the largest read, 1000 um; it looks like nanometres (1.0005 um)"),
+    ("w=1 l=0.5u", "L = 5e-07 um is below the kit's smallest, 0.15 um; it looks like metres (0.5 um)"),
+    ("w=0.01 l=1", "W = 0.01 um is below the kit's smallest, 0.15 um"),
+    ("w=2e6 l=1", "W = 2e+06 um is above the largest read, 1000 um"),
+])
+def test_mosfet_sizes_outside_the_kit_are_refused(sizes, expected):
+    text = f".subckt wurx_a D G S B\nXM1 D G S B sky130_fd_pr__nfet_01v8_lvt {sizes}\n.ends\n"
+    if isinstance(expected, dict):
+        assert netlist.read_spice(text).cells["wurx_a"].devices[0].params == expected
+        return
+    with pytest.raises(netlist.NetlistError) as raised:
+        netlist.read_spice(text)
+    assert str(raised.value).startswith(f"<spice>: line 2: XM1: {expected}")
+    assert ("looks like" in expected) == ("looks like" in str(raised.value))
+
+
+def test_resistor_length_in_metres_is_refused():
+    text = ".subckt wurx_a A B\nXR1 A B B sky130_fd_pr__res_xhigh_po_0p35 l=47e-6\n.ends\n"
+    with pytest.raises(netlist.NetlistError, match=re.escape("XR1: L = 4.7e-05 um is below the kit's smallest, 0.15 um; "
+                                                             "it looks like metres (47 um)")):
+        netlist.read_spice(text)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt wurx_a X Y\nXN X Y Y Y sky130_fd_pr__nfet_01v8_lvt 1w=1 l=1\n.ends\n", "line 2: '1w=1' is not a parameter"),
+    (".subckt wurx_a X Y\nXN X Y Y Y sky130_fd_pr__nfet_01v8_lvt\n+ w='1 l=1\n.ends\n", "line 2: an unclosed '"),
+    ("+ X Y\n.subckt wurx_a X Y\n.ends\n", "line 1: a continuation with no statement before it"),
+])
+def test_parse_errors_name_the_file_and_line(tmp_path, text, message):
+    path = tmp_path / "garbled.sp"
+    path.write_text(text)
+    with pytest.raises(netlist.NetlistError, match=re.escape(f"{path}: {message}")):
+        netlist.read_spice_file(path)
+
+
+def test_latin1_file_is_named_with_its_line():
+    with pytest.raises(UnicodeDecodeError, match=re.escape(f"in position 32: {CASES / 'reader_latin1.sp'}, line 1")):
+        netlist.read_spice_file(CASES / "reader_latin1.sp")
+
+
+# ngspice reads the case and the netlist written from it alike
+PROBES = {
+    "reader_expression_values.sp": ("wurx_values", ["@c.xdut.c1[capacitance]", "@c.xdut.c0[capacitance]", "@r.xdut.r1[resistance]",
+                                                    "@i.xdut.i1[dc]", "@i.xdut.i2[dc]", "@v.xdut.v1[dc]"]),
+    "reader_inline_comments.sp": ("wurx_inline", [f"@r.xdut.r{index}[{key}]" for index in range(1, 5) for key in ("m", "resistance")]),
+    "reader_slash_comments.sp": ("wurx_divider", ["@r.xdut.r1[resistance]", "@r.xdut.r2[resistance]"]),
+}
+
+
+def ngspice_values(folder, netlist_path, cell, probes):
+    ports = " ".join(f"n{index}" for index in range(len(netlist.read_spice_file(netlist_path).cells[cell].ports)))
+    deck = ["reader case", ".param CAPACITOR_1=1p CAPACITOR_0=2p RZ=5k IBIAS=1u ib=2u vref=0.5", f'.include "{netlist_path}"',
+            f"XDUT {ports} {cell}", *(f"R{index} n{index} 0 1meg" for index in range(len(ports.split()))),
+            ".control", "op", *(f"print {probe}" for probe in probes), ".endc", ".end"]
+    spice.run_folder(folder)
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = dict(re.findall(r"^(@\S+) = (\S+)$", done.stdout, re.M))
+    return {probe: float(printed[probe]) for probe in probes}
+
+
+@pytest.mark.parametrize("name", PROBES)
+def test_ngspice_reads_the_written_netlist_alike(run_folder, name):
+    cell, probes = PROBES[name]
+    written = run_folder / "written.spice"
+    written.write_text(netlist.to_spice(netlist.read_spice_file(CASES / name)))
+    original = ngspice_values(run_folder / "original", CASES / name, cell, probes)
+    again = ngspice_values(run_folder / "written", written, cell, probes)
+    assert original == again
+    if name == "reader_expression_values.sp":
+        assert list(original.values()) == pytest.approx([1e-12, 2e-12, 1e4, 1e-6, 4e-6, 0.5])
+    if name == "reader_inline_comments.sp":
+        assert [original[f"@r.xdut.r{index}[m]"] for index in range(1, 5)] == [1, 2, 1, 1]
+
+
 # comparison
 
 def test_differences_name_each_change_in_both_orders():
@@ -259,7 +415,7 @@ def test_differences_see_lengths_and_multipliers_past_normalisation():
 
 
 def test_compare_command(capsys):
-    assert main(["compare", str(DESIGN), str(SCHEMATIC)]) == 0
+    assert main(["compare", str(DESIGN), str(SCHEMATIC), "--cell", "wurx_comparator"]) == 0
     assert "0 differences in wurx_comparator" in capsys.readouterr().out
     assert main(["compare", str(DESIGN), str(SCHEMATIC), "--roles"]) == 1
     assert "net IBIAS: role bias against input" in capsys.readouterr().out

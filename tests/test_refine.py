@@ -5,7 +5,7 @@ from pathlib import Path
 import optuna
 import pytest
 
-from wurx import explore, measure, netlist, refine, runs, spice
+from wurx import explore, measure, montecarlo, netlist, refine, runs, spice
 
 from conftest import ROOT
 
@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 FIRST_CUT = CASES / "refine_first_cut.json"
 EXPLORATION = CASES / "refine_exploration.jsonl"
 GARBLED = CASES / "refine_garbled.jsonl"
+MARGIN_STANDIN = CASES / "margin_standin.sp"
 FAMILIES = ("follower", "pair")
 JUST = 1e-6
 
@@ -41,6 +42,11 @@ def rest_figures(corner, idd=0.4, headroom=None):
             "current.pair_gm_id": 22.0, "current.load_gm_id": 30.0}
 
 
+def proxy_figures(statistic=2.0, sigma=1.0):
+    return {"yield.mean_mv": statistic + 3 * sigma, "yield.sigma_mv": sigma, "yield.statistic_mv": statistic,
+            "yield.passes": 8, "yield.samples": 8}
+
+
 def standin(candidates, fail=()):
     """Figures as smooth functions of the follower's and the pair's sizes, which trade the shift and the
     delay against the offset."""
@@ -53,6 +59,7 @@ def standin(candidates, fail=()):
             figures[corner.name] = rest_figures(corner, idd=0.3 + 0.002 * follower_w * follower_l)
             figures[corner.name] |= {"detector.shift_mv": 9.0 + 4.0 / follower_l + 0.05 * follower_w,
                                      "comparator.offset_mv": 0.2, "comparator.delay_us": 2.0 + 0.02 * pair_w * pair_l}
+        figures[refine.PROXY_CORNER] |= proxy_figures(statistic=0.5 + 0.1 * pair_w - 0.2 * follower_l)
         failed = [{"job": f"{name}.detector.tt", "tag": "no_convergence", "line": "timestep too small"}] if name in fail else []
         results.append((figures, failed))
     return results
@@ -119,6 +126,80 @@ def test_a_failed_run_joins_the_failed_list_with_its_tag(run_folder):
     assert entry["tag"] == "timeout" and entry["point"]["trial"] == "pair.01"
 
 
+def margin_outcome(folder, seed, figures=None, tag=None, line=""):
+    job = runs.Job(f"pair.01.margin_{seed}.ss_1v0", MARGIN_STANDIN, spice.corner("ss_1v0"), folder / f"margin_{seed}",
+                   seed=seed)
+    return runs.Outcome(job, figures, tag, line, 0 if tag is None else None)
+
+
+def margin_figures(one, zero):
+    """Printed figures that give the two margins, with the gap at 10 mV and the trip points at +1 and -1 mV."""
+    return {"gap_mv": 10.0, "diff_shift_mv": 11.0 + one, "trip_up_mv": 1.0, "trip_down_mv": zero - 10.0,
+            "margin_one_mv": one, "margin_zero_mv": zero, "decided": float(one > 0 and zero > 0)}
+
+
+def test_proxy_samples_give_the_statistic(run_folder):
+    # smaller margins 1, 2, 3 and 6 mV: mean 3, sample sigma sqrt(14/3) = 2.1602469, statistic -3.4807407
+    outcomes = [margin_outcome(run_folder, 1000 + index, margin_figures(one, zero))
+                for index, (one, zero) in enumerate([(1.0, 9.0), (8.0, 2.0), (3.0, 4.0), (6.0, 7.0)])]
+    figures, failed = refine.collect("pair.01", run_folder, outcomes, run_folder / "failed.jsonl")
+    assert failed == []
+    assert figures["ss_1v0"] == {"yield.mean_mv": pytest.approx(3.0), "yield.sigma_mv": pytest.approx(2.1602469),
+                                 "yield.statistic_mv": pytest.approx(-3.4807407), "yield.passes": 4, "yield.samples": 4}
+    assert montecarlo.proxy_constraint(figures["ss_1v0"]["yield.statistic_mv"]) > 0
+
+
+@pytest.mark.parametrize("bad, tag", [(margin_outcome(ROOT, 1001, tag="timeout", line="the time-out guard stopped ngspice after 1800 s"), "timeout"),
+                                      (margin_outcome(ROOT, 1001, dict(margin_figures(2.0, 3.0), margin_one_mv=2.01)),
+                                       montecarlo.DISAGREES),
+                                      (margin_outcome(ROOT, 1001, {"gap_mv": 10.0}), "no_output_port")],
+                         ids=["failed_run", "disagreement", "missing_figure"])
+def test_a_failed_proxy_sample_joins_the_failed_list_and_fails_the_trial(run_folder, design_and_rows, bad, tag):
+    outcomes = [margin_outcome(run_folder, 1000, margin_figures(2.0, 3.0)), bad,
+                margin_outcome(run_folder, 1002, margin_figures(4.0, 3.0))]
+    figures, failed = refine.collect("pair.01", run_folder, outcomes, run_folder / "failed.jsonl")
+    assert "yield.statistic_mv" not in figures.get("ss_1v0", {})
+    assert [(entry["job"], entry["tag"]) for entry in failed] == [("pair.01.margin_1001.ss_1v0", tag)]
+    entry = json.loads((run_folder / "failed.jsonl").read_text())
+    assert (entry["tag"], entry["point"]["trial"], entry["job"]) == (tag, "pair.01", "pair.01.margin_1001.ss_1v0")
+    design, rows = design_and_rows
+    found = refine.score(design, corner_figures(), failed, rows, 1.5, judged())
+    assert found.value is None and tag in found.reason
+
+
+def test_a_trial_runs_the_proxy_at_fixed_seeds(run_folder):
+    cells = [spice.ROOT / "tests" / "cases" / "tag_divider.spice"]
+    found = refine.jobs("pair.01", cells, run_folder, margin_deck=MARGIN_STANDIN)
+    proxy = [job for job in found if refine.bench_of(job.name) == refine.PROXY]
+    assert len(found) == 11 + refine.PROXY_SAMPLES
+    assert [job.seed for job in proxy] == list(range(montecarlo.BASE, montecarlo.BASE + refine.PROXY_SAMPLES))
+    assert {job.corner.name for job in proxy} == {"ss_1v0"}
+    assert len({job.folder for job in found}) == len(found)
+    assert len(refine.jobs("pair.01", cells, run_folder, yield_samples=0)) == 11
+
+
+@pytest.mark.parametrize("samples", [1, -1, 2.5, True])
+def test_a_garbled_proxy_sample_count_fails(run_folder, samples):
+    with pytest.raises(refine.RefineError, match="yield proxy takes 0 samples"):
+        refine.refine(sizer_folder(run_folder), trials=1, evaluate=standin, progress=None, yield_samples=samples)
+
+
+def test_a_missing_margin_bench_fails_before_any_run(run_folder):
+    with pytest.raises(refine.RefineError, match="no margin bench .*margin_absent.sp"):
+        refine.Benches(run_folder / "failed.jsonl", margin_deck=run_folder / "margin_absent.sp")
+
+
+def test_the_proxy_is_held_in_every_trial(run_folder):
+    folder = sizer_folder(run_folder)
+    record = refine.refine(folder, trials=2, seed=1, names=("pair",), evaluate=standin, progress=None)
+    study = optuna.load_study(study_name="00_pair", storage=f"sqlite:///{folder / refine.STORAGE}")
+    for trial in study.trials:
+        assert trial.user_attrs["constraint_names"][-1] == "yield proxy ss_1v0"
+    assert record["yield_seeds"] == list(range(1000, 1008))
+    assert "yield proxy at ss_1v0 over 8 samples (seeds 1000 to 1007)" in record["where"]
+    assert "yield proxy at ss_1v0: smaller margin mean" in refine.table(record)
+
+
 def test_a_start_point_that_cannot_be_judged_fails(run_folder):
     folder = sizer_folder(run_folder)
     with pytest.raises(refine.RefineError, match="start point 2 cannot be judged.*no_convergence"):
@@ -136,6 +217,7 @@ def test_a_garbled_trial_count_fails(run_folder, trials):
 
 def corner_figures(changes=None):
     figures = {name: rest_figures(corner) for name, corner in refine.corners().items()}
+    figures[refine.PROXY_CORNER] |= proxy_figures()
     for (name, key), value in (changes or {}).items():
         figures[name][key] = value
     return figures
@@ -153,12 +235,15 @@ def limits_past(kind, corner_name, factor):
         return corner_figures({(corner_name, "current.idd_ua"): 1.5 * factor})
     if kind == "tail headroom":
         return corner_figures({(corner_name, "current.tail_v"): corner.vdd - refine.TAIL_UT * ut / factor})
+    if kind == "yield proxy":
+        # the proxy's limit is 0 mV, so the factor moves it across by a share of its scale
+        return corner_figures({(corner_name, "yield.statistic_mv"): (1 - factor) * montecarlo.PROXY_SCALE_MV})
     node = kind.split()[0].lower()
     return corner_figures({(corner_name, f"current.{node}_v"): refine.SINK_UT * ut / factor})
 
 
 CASES_PAST = [("supply_current", "ff_hot"), ("supply_current", "fs_hot"), ("tail headroom", "ss_cold"),
-              ("tail headroom", "ff_hot"), ("DET headroom", "ff_hot"), ("REF headroom", "sf")]
+              ("tail headroom", "ff_hot"), ("DET headroom", "ff_hot"), ("REF headroom", "sf"), ("yield proxy", "ss_1v0")]
 
 
 def tell(figures):
@@ -186,14 +271,24 @@ def test_a_constraint_just_met_keeps_the_trial_feasible(kind, corner):
     assert refine.rank(trial)[0] == 1
 
 
-def test_a_missing_constraint_figure_leaves_no_value(design_and_rows):
+@pytest.mark.parametrize("corner, key", [("fs_hot", "current.idd_ua"), ("ss_1v0", "yield.statistic_mv")])
+def test_a_missing_constraint_figure_leaves_no_value(design_and_rows, corner, key):
     design, rows = design_and_rows
     figures = corner_figures()
-    del figures["fs_hot"]["current.idd_ua"]
+    del figures[corner][key]
     for name in refine.OBJECTIVE_CORNERS:
         figures[name] |= {"detector.shift_mv": 12.0, "comparator.offset_mv": 0.2, "comparator.delay_us": 5.0}
     found = refine.score(design, figures, [], rows, 1.5, judged())
-    assert found.value is None and "idd_ua" in found.reason
+    assert found.value is None and key in found.reason
+
+
+def test_no_yield_samples_leave_the_proxy_out():
+    figures = corner_figures()
+    del figures[refine.PROXY_CORNER]["yield.statistic_mv"]
+    names = [name for name, _ in refine.constraints(figures, 1.5, judged(), yield_samples=0)]
+    assert names and not any(name.startswith("yield") for name in names)
+    names = [name for name, _ in refine.constraints(corner_figures(), 1.5, judged())]
+    assert names[-1] == "yield proxy ss_1v0"
 
 
 def frozen(number, value, constraints):
@@ -336,3 +431,8 @@ def test_benches_judge_the_committed_design(run_folder, design_and_rows):
     assert found.feasible, found.constraints
     conditions = spice.read_conditions(run_folder / "committed" / "detector_ss_cold")
     assert conditions["params"]["f_rf"] == explore.SCALED_CARRIER["f_rf"]
+    assert figures["ss_1v0"]["yield.samples"] == refine.PROXY_SAMPLES
+    assert [name for name, _ in found.constraints][-1] == "yield proxy ss_1v0"
+    sample = run_folder / "committed" / "margin" / "7_1007"
+    assert spice.read_conditions(sample)["seed"] == 1007
+    assert ".option seed=1007 " in (sample / "run.sp").read_text()

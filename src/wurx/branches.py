@@ -1,4 +1,5 @@
 import dataclasses
+import math
 from pathlib import Path
 
 from . import generators, measure, netlist, spice
@@ -43,6 +44,14 @@ def walk(design, cell_name, path=()):
             yield path, design.cells[cell_name], device
 
 
+def instances(design, cell_name, path=()):
+    """(instance path, cell) of a cell and of every cell instance below it."""
+    yield path, design.cells[cell_name]
+    for device in design.cells[cell_name].devices:
+        if device.type == "other":
+            yield from instances(design, device.model, path + (device.name.lower(),))
+
+
 def vector(path, device):
     return "i_" + "_".join(path + (device.name.lower(),))
 
@@ -82,10 +91,14 @@ def measure_currents(design_path=generators.DESIGN, folder=None, corner_name="tt
 
 
 def judge(design, written, currents, top=TOP):
-    """Findings for every branch and every off device or dummy of the design against the measured currents."""
+    """Findings for every declared branch and every off device or dummy of the design against the measured
+    currents."""
     findings = []
     intended = {path + (device.name.lower(),): (cell, device) for path, cell, device in walk(design, top)}
     measured = {path + (device.name.lower(),): vector(path, device) for path, _, device in walk(written, top)}
+    declared = {(path, cell.name, name): current for path, cell in instances(design, top) for name, current in cell.branches.items()}
+    if not declared:
+        raise BranchError(f"{top} declares no branch to check")
 
     for key in sorted(measured.keys() - intended.keys()):
         findings.append(Finding(f"{'.'.join(key)}", None, currents.get(measured[key]), False, "not in the design file"))
@@ -105,22 +118,29 @@ def judge(design, written, currents, top=TOP):
             if "branch" not in predicted or "branch_na" not in predicted:
                 findings.append(Finding(where, None, current, False, "conducting, but no intended branch current"))
                 continue
-            branch = branches.setdefault((key[:-1], cell.name, predicted["branch"]), {"intended": set(), "measured": 0.0})
-            branch["intended"].add(predicted["branch_na"])
-            branch["measured"] += current
+            branch = (key[:-1], cell.name, predicted["branch"])
+            if branch not in declared:
+                findings.append(Finding(where, None, current, False, f"its branch {predicted['branch']!r} is not declared in {cell.name}"))
+                continue
+            entry = branches.setdefault(branch, {"intended": [], "measured": 0.0})
+            entry["intended"].append(predicted["branch_na"])
+            entry["measured"] += current
         else:
             findings.append(Finding(where, None, current, False, "no rest state in the design file"))
 
-    for (path, cell, name), branch in sorted(branches.items()):
+    for branch, goal in sorted(declared.items()):
+        path, cell, name = branch
         where = f"{cell} {'.'.join(path) + ': ' if path else ''}{name}"
-        if len(branch["intended"]) != 1:
-            findings.append(Finding(where, None, branch["measured"], False,
-                                    f"its devices give {len(branch['intended'])} intended currents"))
+        entry = branches.get(branch)
+        if entry is None:
+            findings.append(Finding(where, goal, None, False, "no conducting device in the operating point"))
             continue
-        goal = branch["intended"].pop()
-        findings.append(Finding(where, goal, branch["measured"], abs(branch["measured"] / goal - 1) <= TOLERANCE))
-    if not branches:
-        raise BranchError(f"{top} has no conducting branch to check")
+        others = sorted({value for value in entry["intended"] if not math.isclose(value, goal, rel_tol=1e-9)})
+        if others:
+            findings.append(Finding(where, goal, entry["measured"], False,
+                                    f"its devices intend {', '.join(f'{value:g}' for value in others)} nA"))
+            continue
+        findings.append(Finding(where, goal, entry["measured"], abs(entry["measured"] / goal - 1) <= TOLERANCE))
     return findings
 
 

@@ -1,14 +1,17 @@
 import argparse
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import branches, explore, generators, gmid, layout, measure, netlist, predict, refine, runs, sizer, spice
+from . import branches, explore, generators, gmid, layout, measure, montecarlo, netlist, predict, refine, runs, sizer, spice
 
 
 def sim(args):
     corner = spice.corner(args.corner)
+    if garbled := [pair for pair in args.set if "=" not in pair]:
+        raise spice.SimulationError(f"--set takes NAME=VALUE, not {', '.join(garbled)}")
     params = dict(pair.split("=", 1) for pair in args.set)
     cells = args.cell or [generators.FOLDER / f"{name}.spice" for name in ("wurx_comparator", "wurx_reference", "wurx_detector")]
     folder = Path(args.folder or spice.ROOT / "build" / "runs" / f"{Path(args.deck).stem}_{corner.name}_{args.seed or 0}")
@@ -89,6 +92,7 @@ def size(args):
 
 def resize(args):
     start = time.monotonic()
+    refine.check_proxy(args.yield_samples)
     record = sizer.first_cut(args.design, args.folder)
     print(f"* first cut of {len(record['groups'])} groups in {record['seconds']:.1f} s, {spice.shown(args.folder / 'first_cut.json')}")
 
@@ -96,7 +100,7 @@ def resize(args):
                               scaled_carrier=True)
     print(explore.table(records))
 
-    result = refine.refine(args.folder, args.trials, args.seed, workers=args.workers)
+    result = refine.refine(args.folder, args.trials, args.seed, workers=args.workers, yield_samples=args.yield_samples)
     failed = args.folder / "failed.jsonl"
     tags = runs.failed_tags(failed)
     by_tag = ", ".join(f"{tag} {count}" for tag, count in sorted(tags.items())) or "none"
@@ -111,6 +115,35 @@ def resize(args):
     return 1 if result["misses"] else 0
 
 
+def mismatch_yield(args):
+    start = time.monotonic()
+    try:
+        corner = spice.corner(args.corner)
+        chosen = montecarlo.seeds(args.samples, args.seed)
+        montecarlo.pending_rows()
+        montecarlo.check_bar(args.bar)
+        if garbled := [pair for pair in args.set if "=" not in pair]:
+            raise montecarlo.YieldError(f"--set takes NAME=VALUE, not {', '.join(garbled)}")
+        params = dict(pair.split("=", 1) for pair in args.set)
+        print(f"* seeds {chosen[0]} to {chosen[-1]} (base {args.seed}), {args.samples} samples of "
+              f"{spice.shown(args.deck)} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)")
+
+        record, samples = montecarlo.run(args.samples, corner, args.seed, args.cell, args.deck, params, args.folder,
+                                         args.workers)
+        for found in record["netlists"]:
+            print(f"* {found['path']}: {found['source']}")
+        print(montecarlo.report(record, samples))
+        written = [args.folder / name for name in ("samples.jsonl", "summary.json", "margins.png", "failed.jsonl")]
+        print("* " + ", ".join(spice.shown(path) for path in written if path.is_file()))
+        status, line = montecarlo.verdict(record, args.bar)
+    except montecarlo.YieldError as error:
+        print(f"wurx: {error}", file=sys.stderr)
+        return 1
+    print(line)
+    print(f"yield: {time.monotonic() - start:.0f} s with {args.workers} workers")
+    return status
+
+
 def write_json(args):
     text = netlist.dumps(netlist.read_spice_file(args.netlist))
     if args.out:
@@ -121,14 +154,21 @@ def write_json(args):
 
 def compare(args):
     first, second = read_netlist(args.first), read_netlist(args.second)
-    names = args.cell or [name for name in first.cells if name in second.cells]
-    if not names:
+    ours = {name.lower(): name for name in first.cells}
+    theirs = {name.lower(): name for name in second.cells}
+    if not ours.keys() & theirs.keys():
         raise netlist.NetlistError(f"{args.first} and {args.second} have no cell in common")
+    names = args.cell or list(first.cells) + [name for name in second.cells if name.lower() not in ours]
     found = 0
     for name in names:
-        if name not in first.cells or name not in second.cells:
-            raise netlist.NetlistError(f"cell {name} is not in both netlists")
-        for difference in netlist.differences(first.cells[name], second.cells[name], args.roles):
+        mine, yours = ours.get(name.lower()), theirs.get(name.lower())
+        if mine is None or yours is None:
+            lacking = [path for path, cell in ((args.first, mine), (args.second, yours)) if cell is None]
+            print(f"{name}: no such cell in {lacking[0]}" if len(lacking) == 1 else
+                  f"{name}: no such cell in either {' or '.join(lacking)}")
+            found += 1
+            continue
+        for difference in netlist.differences(first.cells[mine], second.cells[yours], args.roles):
             print(f"{name}: {difference}")
             found += 1
     print(f"{found} differences in {', '.join(names)}")
@@ -203,7 +243,21 @@ def main(argv=None):
     again.add_argument("--trials", type=int, default=refine.CI_TRIALS, help="Optuna trials for each refined family")
     again.add_argument("--seed", type=int, default=refine.SEED, help="seed of the Latin hypercube and of the samplers")
     again.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs at once, one thread each; default the cores")
+    again.add_argument("--yield-samples", type=int, default=refine.PROXY_SAMPLES,
+                       help="mismatch samples of the yield proxy in each trial, 0 to leave the proxy out")
     again.set_defaults(action=resize)
+
+    mismatch = commands.add_parser("yield", help="the decision margins of the slice over mismatch samples of the margin bench, and their yield")
+    mismatch.add_argument("--samples", type=int, default=montecarlo.SAMPLES)
+    mismatch.add_argument("--corner", default=montecarlo.CORNER)
+    mismatch.add_argument("--seed", type=int, default=montecarlo.BASE, help="the base seed; sample k runs with seed BASE + k")
+    mismatch.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs at once, one thread each; default the cores")
+    mismatch.add_argument("--cell", action="append", help="a netlist that holds a cell of the deck; default the schematic netlists of the three cells")
+    mismatch.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="a deck parameter")
+    mismatch.add_argument("--deck", type=Path, default=montecarlo.DECK)
+    mismatch.add_argument("--folder", type=Path, default=montecarlo.FOLDER)
+    mismatch.add_argument("--bar", type=float, default=montecarlo.BAR, help="the least yield that passes")
+    mismatch.set_defaults(action=mismatch_yield)
 
     back = commands.add_parser("json", help="read SPICE subcircuits into a typed-pin design file")
     back.add_argument("netlist")
@@ -224,6 +278,20 @@ def main(argv=None):
             layout.LayoutError, sizer.SizingError, predict.PredictionError, explore.ExploreError, refine.RefineError, runs.UntaggedFailure) as error:
         print(f"wurx: {error}", file=sys.stderr)
         return 1
+
+    # trouble outside the tool's own checks: one line and exit code 2, never a traceback
+    except subprocess.TimeoutExpired as error:
+        command = [str(word) for word in error.cmd] if isinstance(error.cmd, (list, tuple)) else str(error.cmd).split()
+        program, target = (Path(command[0]).name, spice.shown(command[-1])) if command else ("a program", "its run")
+        print(f"wurx: {program} did not finish {target} within {error.timeout:.3g} s and was stopped", file=sys.stderr)
+        return 2
+    except UnicodeDecodeError as error:
+        print(f"wurx: not UTF-8 text: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        found = f"{error.filename}: {error.strerror}" if error.filename and error.strerror else str(error)
+        print(f"wurx: {' '.join(found.splitlines())}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -77,6 +77,7 @@ class Cell:
     name: str
     nets: list
     devices: list
+    branches: dict = dataclasses.field(default_factory=dict)
 
     @property
     def ports(self):
@@ -201,9 +202,26 @@ def _device(source, cell, obj):
     return Device(name, kind, model or None, pins, dict(params), rest, predicted)
 
 
+def _branches(source, cell, obj):
+    if not isinstance(obj, list):
+        _fail(source, f"cell {cell}", "branches must be a list")
+    declared = {}
+    for entry in obj:
+        _keys(source, f"cell {cell}, a branch", entry, ("name", "current_na"))
+        name, current = entry["name"], entry["current_na"]
+        if not isinstance(name, str) or not name.strip():
+            _fail(source, f"cell {cell}", f"branch name {name!r} is not a name")
+        if not (_number(current) and current > 0):
+            _fail(source, f"cell {cell}, branch {name}", f"current_na must be a positive number of nanoamperes, not {current!r}")
+        if name in declared:
+            _fail(source, f"cell {cell}", f"branch {name} declared twice")
+        declared[name] = current
+    return declared
+
+
 def cell_from_json(obj, name, source="<json>"):
     """A cell from the typed-pin primitive, checked entry by entry but not for its connections."""
-    _keys(source, f"cell {name}", obj, ("nets", "devices"))
+    _keys(source, f"cell {name}", obj, ("nets", "devices"), ("branches",))
     if not isinstance(obj["nets"], list) or not isinstance(obj["devices"], list):
         _fail(source, f"cell {name}", "nets and devices must be lists")
     nets = [_net(source, name, net) for net in obj["nets"]]
@@ -214,7 +232,7 @@ def cell_from_json(obj, name, source="<json>"):
             if entry.lower() in seen:
                 _fail(source, f"cell {name}", f"duplicate {kind} {entry}")
             seen.add(entry.lower())
-    return Cell(name, nets, devices)
+    return Cell(name, nets, devices, _branches(source, name, obj.get("branches", [])))
 
 
 def connection_problems(cell, design=None, outside=None):
@@ -290,20 +308,23 @@ def device_json(device):
 
 
 def cell_json(cell):
-    return {"nets": [dataclasses.asdict(net) for net in cell.nets], "devices": [device_json(device) for device in cell.devices]}
+    obj = {"nets": [dataclasses.asdict(net) for net in cell.nets], "devices": [device_json(device) for device in cell.devices]}
+    if cell.branches:
+        obj["branches"] = [{"name": name, "current_na": _plain(current)} for name, current in cell.branches.items()]
+    return obj
 
 
 def dumps(design):
-    """The design with one line for each net and device, which keeps a resize readable in a diff."""
+    """The design with one line for each net, device and branch, which keeps a resize readable in a diff."""
     lines = ["{", '  "cells": {']
     for index, (name, cell) in enumerate(design.cells.items()):
         obj = cell_json(cell)
         lines.append(f"    {json.dumps(name)}: {{")
-        for key in ("nets", "devices"):
+        for place, key in enumerate(obj):
             lines.append(f'      "{key}": [')
             lines += [f"        {json.dumps(entry)}," for entry in obj[key]]
             lines[-1] = lines[-1].rstrip(",")
-            lines.append("      ]" + ("," if key == "nets" else ""))
+            lines.append("      ]" + ("," if place < len(obj) - 1 else ""))
         lines.append("    }" + ("," if index < len(design.cells) - 1 else ""))
     lines += ["  }", "}", ""]
     return "\n".join(lines)
@@ -386,6 +407,10 @@ def to_spice(design, names=None):
 
 # SPICE reading
 
+# W and L of a kit device in um; a value outside was probably written in another unit
+SMALLEST_SIZE_UM, LARGEST_SIZE_UM = 0.15, 1000
+
+
 def spice_number(text):
     """A SPICE number with its scale suffix (2p, 1.5meg, 3u), or None."""
     found = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", text.strip(), re.I)
@@ -397,25 +422,37 @@ def spice_number(text):
     return int(number) if scale == 1 and re.fullmatch(r"[+-]?\d+", found[1]) else number
 
 
-def statements(text):
+def _uncommented(line, control=False):
+    # ngspice ends a line at ';' or '//' anywhere, and at '$' after a blank or a comma, quotes or not;
+    # in a .control section only at '$' before a blank
+    found = re.search(r";|//|\$(?= )" if control else r";|//|(?:^|(?<=[ \t,]))\$", line)
+    return line[:found.start()] if found else line
+
+
+def statements(text, source="<spice>"):
     """(line number, words) of every statement, with continuations joined, comments dropped and a
     parameter written as one word (name=value)."""
-    found = []
+    found, control = [], False
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
+        if stripped.startswith("*"):
             continue
-        stripped = re.split(r"\s[;$]\s|^\$", stripped)[0]
+        stripped = _uncommented(stripped, control).strip()
+        if not stripped:
+            continue
+        first = stripped.split()[0].lower()
+        if first in (".control", ".endc"):
+            control = first == ".control"
         if stripped.startswith("+"):
             if not found:
-                raise NetlistError(f"line {number}: a continuation with no statement before it")
+                raise NetlistError(f"{source}: line {number}: a continuation with no statement before it")
             found[-1][1].append(stripped[1:])
         else:
             found.append((number, [stripped]))
-    return [(number, _words(" ".join(parts), number)) for number, parts in found]
+    return [(number, _words(" ".join(parts), f"{source}: line {number}")) for number, parts in found]
 
 
-def _words(text, number):
+def _words(text, where):
     words, word, quote = [], "", None
     closing = {"'": "'", '"': '"', "{": "}"}
     for char in text:
@@ -433,7 +470,7 @@ def _words(text, number):
         else:
             word += char
     if quote:
-        raise NetlistError(f"line {number}: an unclosed {quote}")
+        raise NetlistError(f"{where}: an unclosed {quote}")
     if word:
         words.append(word)
 
@@ -446,11 +483,15 @@ def _words(text, number):
     return joined
 
 
-def _parameter(word, number):
+def _quoted(word):
+    return len(word) > 1 and (word[0], word[-1]) in (("'", "'"), ('"', '"'), ("{", "}"))
+
+
+def _parameter(word, where):
     key, _, value = word.partition("=")
     if not re.fullmatch(r"[A-Za-z_]\w*", key) or not value:
-        raise NetlistError(f"line {number}: {word!r} is not a parameter")
-    if value[0] in "'\"{" and value[-1] in "'\"}":
+        raise NetlistError(f"{where}: {word!r} is not a parameter")
+    if _quoted(value):
         value = value[1:-1].strip()
     parsed = spice_number(value)
     key = key.lower()
@@ -459,9 +500,9 @@ def _parameter(word, number):
 
 def _kind(model, defined, letter):
     lowered = model.lower()
-    if model in defined:
+    if lowered in defined:
         return "other"
-    if letter == "X" and not lowered.startswith("sky130_fd_pr__"):
+    if letter in "XRC" and not lowered.startswith("sky130_fd_pr__"):
         return None
     for pattern, kind in (("nfet", "nmos"), ("nmos", "nmos"), ("pfet", "pmos"), ("pmos", "pmos"),
                           ("sky130_fd_pr__res_", "res"), ("sky130_fd_pr__cap_", "cap"), ("npn", "npn"), ("pnp", "pnp")):
@@ -476,15 +517,16 @@ def _role_of_port(name):
 
 def read_spice(text, source="<spice>", known=None):
     """A design from SPICE subcircuits: the form written here, hdl21's form, or a hand-written schematic.
-    known gives the ports of subcircuits defined elsewhere."""
+    known gives the ports of subcircuits defined elsewhere. Names are resolved without regard to case, and
+    an instance names its cell as the .subckt line spells it."""
     hdl21 = HDL21_MARK in text
-    parsed = statements(text)
-    defined = dict(known or {})
+    parsed = statements(text, source)
+    defined = {name.lower(): (name, ports) for name, ports in (known or {}).items()}
     for number, words in parsed:
         if words[0].lower() == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{source}: line {number}: .subckt without a name")
-            defined[words[1]] = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            defined[words[1].lower()] = (words[1], [word for word in words[2:] if "=" not in word and word.lower() != "params:"])
 
     cells, current = {}, None
     for number, words in parsed:
@@ -495,7 +537,7 @@ def read_spice(text, source="<spice>", known=None):
                 raise NetlistError(f"{where}: .subckt {words[1]} inside {current['name']}")
             if any("=" in word for word in words[2:]):
                 raise NetlistError(f"{where}: subcircuit parameters are not part of the typed-pin netlist")
-            if words[1] in cells:
+            if words[1].lower() in {name.lower() for name in cells}:
                 raise NetlistError(f"{where}: subcircuit {words[1]} is defined twice")
             current = {"name": words[1], "ports": words[2:], "devices": []}
         elif head == ".ends":
@@ -510,7 +552,7 @@ def read_spice(text, source="<spice>", known=None):
         elif current is None:
             raise NetlistError(f"{where}: {words[0]} lies outside any subcircuit")
         else:
-            current["devices"].append(_element(words, number, source, defined, hdl21))
+            current["devices"].append(_element(words, where, defined, hdl21))
     if current is not None:
         raise NetlistError(f"{source}: subcircuit {current['name']} has no .ends")
     if not cells:
@@ -519,8 +561,8 @@ def read_spice(text, source="<spice>", known=None):
     marked = _marked_roles(text)
     design = Design({})
     for name, found in cells.items():
-        given = marked.get(name, {})
-        nets = [Net(port, given.get(port, _role_of_port(port)), True) for port in found["ports"]]
+        given = marked.get(name.lower(), {})
+        nets = [Net(port, given.get(port.lower(), _role_of_port(port)), True) for port in found["ports"]]
         # node names are case-blind in SPICE, so the first spelling of a node is kept
         seen = {port.lower(): port for port in found["ports"]}
         if len(seen) != len(found["ports"]):
@@ -529,38 +571,56 @@ def read_spice(text, source="<spice>", known=None):
             for pin in device.pins:
                 if pin.net.lower() not in seen:
                     seen[pin.net.lower()] = pin.net
-                    nets.append(Net(pin.net, given.get(pin.net, "internal"), False))
+                    nets.append(Net(pin.net, given.get(pin.net.lower(), "internal"), False))
                 pin.net = seen[pin.net.lower()]
         for net in nets:
             if net.role not in NET_ROLES:
                 raise NetlistError(f"{source}: subcircuit {name}, net {net.name}: unknown role {net.role!r}")
         cell = cell_from_json(cell_json(Cell(name, nets, found["devices"])), name, source)
         design.cells[name] = cell
-    return check(design, source, known)
+    return check(design, source, {name: ports for name, ports in defined.values() if name not in cells})
 
 
 def _marked_roles(text):
-    """{cell: {net: role}} from the roles comment that the writer puts under each .subckt line."""
+    """{cell: {net: role}} from the roles comment that the writer puts under each .subckt line, in lower case."""
     found, current = {}, None
     for line in text.splitlines():
         opening = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        marked = re.match(r"\s*\*\s*net roles:(.*)", line)
+        marked = re.match(r"\s*\*\s*net roles:(.*)", line, re.I)
         if opening:
-            current = opening[1]
+            current = opening[1].lower()
         elif marked and current:
-            found[current] = dict(pair.split("=", 1) for pair in marked[1].split() if "=" in pair)
+            pairs = [pair.split("=", 1) for pair in marked[1].split() if "=" in pair]
+            found[current] = {net.lower(): role.lower() for net, role in pairs}
     return found
 
 
-def _element(words, number, source, defined, hdl21):
-    where = f"{source}: line {number}"
+def _sizes(params, where):
+    for key in ("W", "L"):
+        value = params.get(key)
+        if not _number(value) or SMALLEST_SIZE_UM <= value <= LARGEST_SIZE_UM:
+            continue
+        if value < SMALLEST_SIZE_UM:
+            problem, meant, unit = f"is below the kit's smallest, {SMALLEST_SIZE_UM:g} um", value * 1e6, "metres"
+        else:
+            problem, meant, unit = f"is above the largest read, {LARGEST_SIZE_UM:g} um", value / 1e3, "nanometres"
+        hint = f"; it looks like {unit} ({meant:g} um)" if SMALLEST_SIZE_UM <= meant <= LARGEST_SIZE_UM else ""
+        raise NetlistError(f"{where}: {key} = {value:g} um {problem}{hint}")
+
+
+def _element(words, where, defined, hdl21):
     name = words[0]
     letter = name[0].upper()
     positional = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
     first_parameter = next((index for index, word in enumerate(words) if "=" in word), len(words))
     if any("=" not in word and word.lower() != "params:" for word in words[first_parameter:]):
         raise NetlistError(f"{where}: {name}: a positional word follows the parameters")
-    params = dict(_parameter(word, number) for word in words[first_parameter:])
+    params = {}
+    for word in words[first_parameter:]:
+        key, value = _parameter(word, where)
+        if key in params:
+            raise NetlistError(f"{where}: {name}: {key} given twice")
+        params[key] = value
     if hdl21 and letter == "X":
         name = "X" + name[1:]
 
@@ -574,10 +634,11 @@ def _element(words, number, source, defined, hdl21):
         if letter == "M" and kind not in ("nmos", "pmos") or letter == "Q" and kind not in ("npn", "pnp"):
             raise NetlistError(f"{where}: {name}: {model} does not fit a {letter} element")
         if kind == "other":
-            roles = defined[model]
+            model, roles = defined[model.lower()]
         else:
             required, optional = PIN_ROLES[kind]
             roles = (required + optional)[:len(nets)]
+            _sizes(params, f"{where}: {name}")
         if len(nets) != len(roles) or kind in PIN_ROLES and len(nets) < len(PIN_ROLES[kind][0]):
             raise NetlistError(f"{where}: {name}: {len(nets)} nets for {model}")
         return Device(name, kind, model, [Pin(role, net) for role, net in zip(roles, nets)], params)
@@ -588,25 +649,43 @@ def _element(words, number, source, defined, hdl21):
     nets, rest = positional[:2], positional[2:]
     if letter in "VI" and rest and rest[0].lower() == "dc":
         rest = rest[1:]
-    value = spice_number(rest[0]) if len(rest) == 1 else None
     if len(nets) != 2 or len(rest) != 1:
         raise NetlistError(f"{where}: {name}: only the form '{letter}NAME P N value' is read")
-    model = None
-    if value is None:
-        if letter in "VI":
-            raise NetlistError(f"{where}: {name}: only a DC source is read")
-        model = rest[0]
-    else:
-        params = {"value": value} | params
-    return Device(name, kinds[letter], model, [Pin("P", nets[0]), Pin("N", nets[1])], params)
+    pins, word = [Pin("P", nets[0]), Pin("N", nets[1])], rest[0]
+
+    # a value is a number or an expression, kept as written; only a kit device is a model
+    value = spice_number(word)
+    if _quoted(word):
+        value = word[1:-1].strip()
+        if not value:
+            raise NetlistError(f"{where}: {name}: the value {word} is empty")
+        value = value if spice_number(value) is None else spice_number(value)
+    elif value is None and letter in "VI":
+        if not re.fullmatch(r"[A-Za-z_]\w*", word):
+            raise NetlistError(f"{where}: {name}: {word} is not a number, an expression in quotes or braces, "
+                               f"or a parameter name")
+        value = word
+    elif value is None:
+        if _kind(word, {}, letter) != kinds[letter]:
+            raise NetlistError(f"{where}: {name}: {word} is neither a number nor a kit device; "
+                               f"an expression is read in quotes or braces")
+        _sizes(params, f"{where}: {name}")
+        return Device(name, kinds[letter], word, pins, params)
+    return Device(name, kinds[letter], None, pins, {"value": value} | params)
 
 
 def read_spice_file(path, known=None):
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except OSError as error:
         raise NetlistError(f"{path}: cannot be read: {error.strerror}") from None
+    try:
+        text = data.decode()
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise UnicodeDecodeError(error.encoding, error.object, error.start, error.end,
+                                 f"{path}, line {line}") from None
     return read_spice(text, str(path), known)
 
 
@@ -631,7 +710,7 @@ def normalised(cell):
     for device in cell.devices:
         params = {key: value for key, value in device.params.items()
                   if not (key in DEFAULTS and value == DEFAULTS[key] and device.type != "other")
-                  and not (key in HDL21_GEOMETRY and value == HDL21_GEOMETRY[key])}
+                  and not (key in HDL21_GEOMETRY and _same_value(value, HDL21_GEOMETRY[key]))}
         devices.append(dataclasses.replace(device, params=params))
     return dataclasses.replace(cell, devices=devices)
 
@@ -639,35 +718,41 @@ def normalised(cell):
 def _same_value(first, second):
     if _number(first) and _number(second):
         return math.isclose(first, second, rel_tol=1e-9, abs_tol=1e-30)
+    if isinstance(first, str) and isinstance(second, str):
+        return first.lower() == second.lower()
     return first == second
 
 
 def differences(first, second, roles=False):
     """Every way the second cell differs from the first as a circuit: ports, devices, models, pin nets and
-    parameters after normalisation, and net roles when asked."""
+    parameters after normalisation, and net roles when asked. Names and expressions are compared without
+    regard to case, as ngspice reads them."""
     first, second = normalised(first), normalised(second)
     found = []
-    if first.ports != second.ports:
+    if [port.lower() for port in first.ports] != [port.lower() for port in second.ports]:
         found.append(f"ports {' '.join(first.ports)} against {' '.join(second.ports)}")
     if roles:
-        theirs = {net.name: net.role for net in second.nets}
-        found += [f"net {net.name}: role {net.role} against {theirs[net.name]}"
-                  for net in first.nets if net.name in theirs and theirs[net.name] != net.role]
-    names = [device.name for device in second.devices]
-    found += [f"device {device.name} missing" for device in first.devices if device.name not in names]
-    found += [f"device {name} added" for name in names if first.device(name) is None]
+        theirs = {net.name.lower(): net.role for net in second.nets}
+        found += [f"net {net.name}: role {net.role} against {theirs[net.name.lower()]}"
+                  for net in first.nets if theirs.get(net.name.lower(), net.role) != net.role]
+    ours = {device.name.lower(): device for device in first.devices}
+    theirs = {device.name.lower(): device for device in second.devices}
+    found += [f"device {device.name} missing" for device in first.devices if device.name.lower() not in theirs]
+    found += [f"device {device.name} added" for device in second.devices if device.name.lower() not in ours]
     for device in first.devices:
-        other = second.device(device.name)
+        other = theirs.get(device.name.lower())
         if other is None:
             continue
         entry = f"device {device.name}"
-        if (device.type, device.model) != (other.type, other.model):
+        if device.type != other.type or (device.model or "").lower() != (other.model or "").lower():
             found.append(f"{entry}: {device.type} {device.model} against {other.type} {other.model}")
-        pins = {pin.role: pin.net.lower() for pin in device.pins}
-        theirs = {pin.role: pin.net.lower() for pin in other.pins}
-        for role in sorted(set(pins) | set(theirs)):
-            if pins.get(role) != theirs.get(role):
-                found.append(f"{entry}: pin {role} on {pins.get(role)} against {theirs.get(role)}")
+        pins = {pin.role.lower(): pin for pin in device.pins}
+        their_pins = {pin.role.lower(): pin for pin in other.pins}
+        for role in sorted(set(pins) | set(their_pins)):
+            mine, yours = pins.get(role), their_pins.get(role)
+            if mine is None or yours is None or mine.net.lower() != yours.net.lower():
+                found.append(f"{entry}: pin {(mine or yours).role} on {mine and mine.net.lower()} "
+                             f"against {yours and yours.net.lower()}")
         for key in sorted(set(device.params) | set(other.params)):
             if not _same_value(device.params.get(key), other.params.get(key)):
                 found.append(f"{entry}: {key} = {device.params.get(key)} against {other.params.get(key)}")
@@ -688,7 +773,7 @@ def spice_lines(text):
         params = []
         for word in words[1:]:
             if "=" in word:
-                key, value = _parameter(word, number)
+                key, value = _parameter(word, f"<spice>: line {number}")
                 if not (key in DEFAULTS and value == DEFAULTS[key]) and HDL21_GEOMETRY.get(key) != value:
                     params.append((key, _canonical(value)))
         lines.append((head, *positional, *sorted(params)))

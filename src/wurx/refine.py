@@ -7,7 +7,7 @@ from pathlib import Path
 
 import optuna
 
-from . import explore, generators, measure, netlist, runs, sizer, spice
+from . import explore, generators, measure, montecarlo, netlist, runs, sizer, spice
 
 FOLDER = sizer.FOLDER
 STORAGE = "refine.db"
@@ -33,9 +33,14 @@ CURRENT_CORNERS = ("ff_hot", HOT.name)
 TAIL_UT = 5
 SINK_UT = 4
 
+# the yield proxy: the margin bench at ss_1v0 on fixed seeds, the same for every trial
+PROXY = "margin"
+PROXY_CORNER = montecarlo.CORNER
+PROXY_SAMPLES = montecarlo.PROXY_SAMPLES
+
 # the rated OUT load, which the delay row is stated at
 LOAD = "1p"
-COST = ("detector", "comparator", "current")
+COST = ("detector", PROXY, "comparator", "current")
 WANTED = {"current": ("idd_ua", "det_v", "ref_v", "tail_v"), "probe": ("pair_gm_id", "load_gm_id")}
 
 
@@ -158,9 +163,10 @@ def worst(margins, rows=explore.ROWS):
     return least
 
 
-def constraints(figures, limit, corners):
-    """[(name, value)], each at most 0 when met: the supply current at the hot corners under the limit, and
-    the tail and the sinks clear of the rails by their counts of Ut at every corner."""
+def constraints(figures, limit, corners, yield_samples=PROXY_SAMPLES):
+    """[(name, value)], each at most 0 when met: the supply current at the hot corners under the limit, the
+    tail and the sinks clear of the rails by their counts of Ut at every corner, and with yield samples the
+    proxy's statistic above 0 mV."""
     found = []
     for name in CURRENT_CORNERS:
         found.append((f"supply_current {name}", figures[name]["current.idd_ua"] / limit - 1))
@@ -169,6 +175,9 @@ def constraints(figures, limit, corners):
         found.append((f"tail headroom {corner.name}", 1 - (corner.vdd - values["current.tail_v"]) / (TAIL_UT * ut)))
         for node in ("det", "ref"):
             found.append((f"{node.upper()} headroom {corner.name}", 1 - values[f"current.{node}_v"] / (SINK_UT * ut)))
+    if yield_samples:
+        statistic = figures[PROXY_CORNER]["yield.statistic_mv"]
+        found.append((f"yield proxy {PROXY_CORNER}", montecarlo.proxy_constraint(statistic)))
     return found
 
 
@@ -190,7 +199,7 @@ class Score:
         return self.value is not None and feasible([value for _, value in self.constraints])
 
 
-def score(design, figures, failed, rows, limit, corners):
+def score(design, figures, failed, rows, limit, corners, yield_samples=PROXY_SAMPLES):
     """The trial's objective, its binding row and its constraints; a failed run or a row without a margin
     leaves it without a value."""
     if failed:
@@ -201,7 +210,7 @@ def score(design, figures, failed, rows, limit, corners):
         margins[name], offsets[name] = found, estimate
         missing += [f"{name} {row}: {why}" for row, why in lacking.items()]
     try:
-        limits = constraints(figures, limit, corners)
+        limits = constraints(figures, limit, corners, yield_samples)
     except KeyError as error:
         missing.append(f"no figure {error} for a constraint")
         limits = []
@@ -225,7 +234,23 @@ def corners():
     return {**spice.corners(), HOT.name: HOT}
 
 
-def jobs(name, cells, folder, scaled_carrier=True):
+def bench_of(job_name):
+    """The bench of a job named TRIAL.BENCH.CORNER, a proxy sample's bench being margin_SEED."""
+    return job_name.rsplit(".", 2)[1].split("_")[0]
+
+
+def check_samples(yield_samples):
+    if not isinstance(yield_samples, int) or isinstance(yield_samples, bool) or yield_samples < 0 or yield_samples == 1:
+        raise RefineError(f"the yield proxy takes 0 samples, which turns it off, or 2 or more, not {yield_samples!r}")
+
+
+def check_proxy(yield_samples, margin_deck=montecarlo.DECK):
+    check_samples(yield_samples)
+    if yield_samples and not Path(margin_deck).is_file():
+        raise RefineError(f"there is no margin bench {spice.shown(margin_deck)} for the yield proxy")
+
+
+def jobs(name, cells, folder, scaled_carrier=True, yield_samples=PROXY_SAMPLES, margin_deck=montecarlo.DECK):
     found = []
     for corner in corners().values():
         params = {"cload": LOAD, "tail": 1}
@@ -246,20 +271,37 @@ def jobs(name, cells, folder, scaled_carrier=True):
             found.append(runs.Job(f"{name}.{bench}.{corner.name}", explore.BENCHES / f"{bench}.sp", corner,
                                   Path(folder) / f"{bench}_{corner.name}", cells=tuple(cells), params=params,
                                   wanted=explore.WANTED[bench], timeout=explore.TIMEOUTS[bench]))
+    if yield_samples:
+        try:
+            found += montecarlo.jobs(yield_samples, spice.corner(PROXY_CORNER), Path(folder) / PROXY, cells, margin_deck,
+                                     name=name)
+        except montecarlo.YieldError as error:
+            raise RefineError(f"{name}: {error}") from None
     return found
 
 
-def where(scaled_carrier=True):
+def proxy_text(yield_samples=PROXY_SAMPLES):
+    if not yield_samples:
+        return "no yield proxy"
+    seeds = montecarlo.seeds(yield_samples)
+    return (f"yield proxy at {PROXY_CORNER} over {yield_samples} samples (seeds {seeds[0]} to {seeds[-1]}), "
+            f"mean less {montecarlo.PROXY_SIGMAS} sigma of the smaller margin above 0 mV")
+
+
+def where(scaled_carrier=True, yield_samples=PROXY_SAMPLES):
     return (f"rows at {' and '.join(OBJECTIVE_CORNERS)}, current at {', '.join(CURRENT_CORNERS)} ({HOT.name}: fs, "
-            f"{HOT.vdd:g} V, {HOT.temp:g} C), headroom at every corner of the specification, schematic, OUT load {LOAD}F, "
-            f"detector at {'43.3' if scaled_carrier else '433'} MHz")
+            f"{HOT.vdd:g} V, {HOT.temp:g} C), headroom at every corner of the specification, {proxy_text(yield_samples)}, "
+            f"schematic, OUT load {LOAD}F, detector at {'43.3' if scaled_carrier else '433'} MHz")
 
 
 class Benches:
     """The real evaluation: every candidate's netlists and runs, through runs.run_all in one pool."""
 
-    def __init__(self, failed, workers=None, scaled_carrier=True, progress=print):
+    def __init__(self, failed, workers=None, scaled_carrier=True, progress=print, yield_samples=PROXY_SAMPLES,
+                 margin_deck=montecarlo.DECK):
+        check_proxy(yield_samples, margin_deck)
         self.failed, self.workers, self.scaled_carrier, self.progress = Path(failed), workers, scaled_carrier, progress
+        self.yield_samples, self.margin_deck = yield_samples, Path(margin_deck)
 
     def __call__(self, candidates):
         queue, owners = [], []
@@ -270,27 +312,40 @@ class Benches:
             netlist.dump(design, path)
             _, written = generators.build(path, folder / "netlist", names=list(explore.CELLS), report=None)
             by_name = {Path(file).stem: Path(file) for file in written}
-            found = jobs(name, [by_name[cell] for cell in explore.CELLS], folder, self.scaled_carrier)
+            found = jobs(name, [by_name[cell] for cell in explore.CELLS], folder, self.scaled_carrier, self.yield_samples,
+                         self.margin_deck)
             owners.append((name, folder, [job.name for job in found]))
             queue += found
 
         # the long runs go first, so the short ones fill the pool behind them
-        queue.sort(key=lambda job: COST.index(job.name.rsplit(".", 2)[1]))
+        queue.sort(key=lambda job: COST.index(bench_of(job.name)))
         outcomes = dict(zip((job.name for job in queue), runs.run_all(queue, workers=self.workers, progress=self.progress)))
 
         return [collect(name, folder, [outcomes[job] for job in names], self.failed) for name, folder, names in owners]
 
 
 def collect(name, folder, outcomes, failed_path):
-    """(figures by corner, failed runs) of one candidate; every failed run joins the failed list."""
-    figures, failed = {}, []
+    """(figures by corner, failed runs) of one candidate; every failed run joins the failed list. The proxy's
+    samples are judged by their margins, and a sample that fails them joins the list with its tag."""
+    figures, failed, samples = {}, [], []
+    point = {"trial": name, "design": spice.shown(Path(folder) / "design.json")}
     for outcome in outcomes:
         _, bench, corner = outcome.job.name.rsplit(".", 2)
-        if outcome.passed:
+        if bench_of(outcome.job.name) == PROXY:
+            sample = montecarlo.judge(outcome.job.seed - montecarlo.BASE, outcome)
+            samples.append(sample)
+            if not sample.judged:
+                montecarlo.record_failed(failed_path, sample, outcome.job.name, point)
+                failed.append({"job": outcome.job.name, "tag": sample.tag, "line": sample.line})
+        elif outcome.passed:
             figures.setdefault(corner, {}).update({f"{bench}.{key}": value for key, value in outcome.figures.items()})
         else:
-            runs.record_failed(failed_path, outcome, {"trial": name, "design": spice.shown(Path(folder) / "design.json")})
+            runs.record_failed(failed_path, outcome, point)
             failed.append({"job": outcome.job.name, "tag": outcome.tag, "line": outcome.line})
+    if samples and all(sample.judged for sample in samples):
+        found = montecarlo.proxy(samples)
+        found["samples"] = len(samples)
+        figures.setdefault(PROXY_CORNER, {}).update({f"yield.{key}": value for key, value in found.items()})
     return figures, failed
 
 
@@ -309,11 +364,13 @@ def attributes(design_path, score, figures, failed, clamps, where_text):
 
 
 def refine(folder=FOLDER, trials=TRIALS, seed=SEED, names=REFINED, workers=None, scaled_carrier=True, evaluate=None,
-           progress=print, written_by="wurx resize (make resize)"):
+           progress=print, written_by="wurx resize (make resize)", yield_samples=PROXY_SAMPLES,
+           margin_deck=montecarlo.DECK):
     """Refine W and L family by family around the exploration's best point and write refined_design.json,
     refinement.json and the trials in refine.db."""
     if not isinstance(trials, int) or isinstance(trials, bool) or trials < 1:
         raise RefineError(f"the refinement takes a whole number of trials, 1 or more, not {trials!r}")
+    check_samples(yield_samples)
     folder = Path(folder).resolve()
     progress = progress or (lambda line: None)
     point = best_point(folder / "exploration.jsonl")
@@ -323,8 +380,8 @@ def refine(folder=FOLDER, trials=TRIALS, seed=SEED, names=REFINED, workers=None,
     rows = explore.limits()
     limit = rows["supply_current"]["max"]
     judged = [corner for name, corner in corners().items() if name != HOT.name]
-    evaluate = evaluate or Benches(folder / "failed.jsonl", workers, scaled_carrier, progress)
-    where_text = where(scaled_carrier)
+    evaluate = evaluate or Benches(folder / "failed.jsonl", workers, scaled_carrier, progress, yield_samples, margin_deck)
+    where_text = where(scaled_carrier, yield_samples)
     work = folder / "refine"
 
     storage_path = folder / STORAGE
@@ -334,7 +391,7 @@ def refine(folder=FOLDER, trials=TRIALS, seed=SEED, names=REFINED, workers=None,
 
     # start point
     (figures, failed), = evaluate([("start", design, work / "start")])
-    current = score(design, figures, failed, rows, limit, judged)
+    current = score(design, figures, failed, rows, limit, judged, yield_samples)
     if current.value is None:
         raise RefineError(f"the start point {point['index']} cannot be judged: {current.reason}")
     current_attrs = attributes(work / "start" / "design.json", current, figures, failed, [], where_text)
@@ -358,7 +415,7 @@ def refine(folder=FOLDER, trials=TRIALS, seed=SEED, names=REFINED, workers=None,
             outcomes = evaluate([(f"{slug(name)}.{trial.number:02d}", candidate, work / slug(name) / f"{trial.number:02d}")
                                  for trial, candidate, _ in candidates])
             for (trial, candidate, clamps), (figures, failed) in zip(candidates, outcomes):
-                found = score(candidate, figures, failed, rows, limit, judged)
+                found = score(candidate, figures, failed, rows, limit, judged, yield_samples)
                 attrs = attributes(work / slug(name) / f"{trial.number:02d}" / "design.json", found, figures, failed,
                                    clamps, where_text)
                 for key, value in attrs.items():
@@ -390,6 +447,7 @@ def refine(folder=FOLDER, trials=TRIALS, seed=SEED, names=REFINED, workers=None,
     record = {"written_by": written_by, "start": {"point": point["index"], "design": spice.shown(start_path),
                                                   "scales": point.get("scales"), "exploration_margin": point["smallest_margin"]},
               "seed": seed, "trials_per_family": trials, "batch": BATCH, "families": list(names),
+              "yield_samples": yield_samples, "yield_seeds": montecarlo.seeds(yield_samples) if yield_samples else [],
               "storage": spice.shown(storage_path), "where": where_text, "refined": spice.shown(refined),
               "history": history, "final": current_attrs, "misses": misses(current_attrs)}
     (folder / "refinement.json").write_text(json.dumps(record, indent=1, allow_nan=False) + "\n")
@@ -425,6 +483,12 @@ def table(record, rows=None):
         limit = (f"{row['min']:g} to {row['max']:g}" if "min" in row and "max" in row
                  else f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}")
         lines.append(f"{name:<18} {value:>18} {limit:>14} {margins[name]:8.4f}")
+    proxy = final["figures"].get(PROXY_CORNER, {})
+    if "yield.statistic_mv" in proxy:
+        lines.append(f"yield proxy at {PROXY_CORNER}: smaller margin mean {proxy['yield.mean_mv']:.3f} mV, sigma "
+                     f"{proxy['yield.sigma_mv']:.3f} mV, mean less {montecarlo.PROXY_SIGMAS} sigma "
+                     f"{proxy['yield.statistic_mv']:.3f} mV over {proxy['yield.samples']:g} samples, "
+                     f"{proxy['yield.passes']:g} decided")
     found = record["misses"]
     lines.append("misses: " + ("none" if not found else ""))
     lines += [f"  {miss}" for miss in found]

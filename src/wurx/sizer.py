@@ -911,6 +911,12 @@ def write_design(record, path):
             done.add(entry["pattern"])
             devices += expand(device, entry, dropped)
         cell.devices = devices
+        for entry in entries:
+            if entry.get("predicted"):
+                branch = entry["predicted"]["branch"]
+                if branch not in cell.branches:
+                    raise SizingError(f"{cell_name} {entry['group']}: its branch {branch!r} is not declared in {record['design']}")
+                cell.branches[branch] = entry["predicted"]["branch_na"]
         chains = [entry for entry in entries if entry.get("chain")]
         nets = [net for net in cell.nets if net.name not in dropped]
         for entry in chains:

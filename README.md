@@ -45,6 +45,18 @@ The figures below are those of the extracted comparator, reference and detector 
 
 With the inputs at 0.3 V the rising delay at ss_cold was 14.95 us, because the lower common mode of the slice leaves more voltage across the tail. The bench prints cm_v, the common mode at the operating point, and cm_drift_mv, its largest departure from it during the coarse sweep, which stayed under 0.07 mV in every run. A positive vcm places the common mode at that level instead, as the tests do at 0.15 V.
 
+### Hysteresis band
+
+The own row hysteresis_band holds comparator.hysteresis_mv between 1.6 and 3.1 mV at every corner, on the extracted cells and the same runs of the comparator bench as comparator_delay. The specification's hysteresis row only prints the figure.
+
+The lower bound keeps the decision free of chatter. The differential noise at the comparator's inputs, kT/C on the two 2 pF holds and the comparator's own, is about 0.1 mV rms in all, taken as 1.2 mV peak to peak (plus and minus 6 sigma). The carrier ripple on DET, up to about 5 mV at 60 mV peak, is filtered by the comparator's bandwidth more than thirty times, which leaves under 0.17 mV of amplitude, 0.33 mV peak to peak. The two together need 1.53 mV, which is rounded up to 1.6 mV.
+
+The upper bound comes from the margin of a '1'. The upper trip point is the offset plus half the hysteresis, so a '1' clears it by the shift less the rest gap, the offset and half the hysteresis. With the extracted shifts and rest gaps at 60 mV peak (Detector section) and the offsets of the table above, the margin before the hysteresis is least at ff_hot, 14.76 - 11.41 - 0.23 = 3.12 mV, against 7.50 to 12.02 mV at the other corners. Half the hysteresis may take at most half of it, which leaves the other half to the mismatch of the comparator and the detector, so the hysteresis may reach 3.12 mV, set at 3.1 mV. The margin of a '0', the rest gap plus the offset less half the hysteresis, is least at ss_cold (8.02 - 0.20 = 7.82 mV before the hysteresis) and does not bind. The shift of the detector bench is that of DET alone, so any rise of REF during a burst, which this budget leaves out, takes from the '1' margin as well.
+
+With the gate of XSWX on VSS instead of OUT, the hysteresis current is sunk only while OUT is low. The schematic bench at tt then reads a hysteresis of 1.05 mV instead of 2.10 mV and the lower trip point at +0.025 mV instead of -1.025 mV (tests/test_hysteresis_band.py), and `make check-branches` still passes, because the switch is off at rest. The fault hysteresis_switch_grounded plants this change in the design file and in the layout, which stay clean in lvs, and hysteresis_band catches it.
+
+In sign-off runs of hysteresis_band alone (2026-12-26), the extracted cells of the committed design read 2.15, 2.10, 1.95, 2.20, 2.10 and 2.05 mV at tt, ss_1v0, ss_cold, ff_hot, sf and fs, the figures of the corner table above, and the cells built with the fault read 1.00 to 1.05 mV at every corner. One run at a time, the fault's six runs took 200 s after a build of 23 s. Together with comparator_delay the row takes the same six runs of the bench.
+
 ### Bounds of the output currents
 
 Own rows hold reference.ibias_na (the IBIAS sink into a copy of the comparator's bias diode) and reference.sink_na (NBIAS mirrored into a 3-unit detector sink with its drain at 0.22 V) at every corner and at -40, 27 and 85 C, with reference.running showing that the operating point is not the zero-current state. The lower bound comes from the comparator's delay and the upper one from the current budget. ngspice leaves out the xhigh_po temperature coefficient and places sign-off's gmin of 1e-10 S across every junction, so each bound is found on a silicon estimate first and carried over to the sign-off figure by the ratio of the two runs at its corner.
@@ -282,14 +294,18 @@ The objective is the least normalised margin over supply_current, detector_shift
 | supply current | ff_hot, and fs at 85 C and 1.3 V | under 1.5 uA |
 | VDD less the comparator's TAIL | every corner of the specification | at least 5 Ut |
 | DET and REF above VSS | every corner of the specification | at least 4 Ut |
+| yield proxy | ss_1v0, 8 mismatch samples of the margin bench, seeds 1000 to 1007 | mean less 3 sigma of the smaller margin above 0 mV |
 
-A trial takes 11 runs: the current bench at the six corners and at fs, 85 C, 1.3 V (with tail=1, and probe=1 at tt and ss_cold), and the detector bench on the 43.3 MHz carrier and the comparator bench at tt and ss_cold. A trial with a failed run is told to Optuna as failed, and the run joins failed.jsonl with its tag. The refined design keeps the first cut's predicted gm and ID, which the refinement does not recompute. The yield proxy of the plan is not a constraint yet, because the Monte Carlo step does not exist.
+The yield proxy takes the smaller of each sample's two decision margins (see Yield below) and enters the constraint as minus the statistic over 10 mV, a scale near the rest gap, so that its violation weighs like the other constraints' fractions. The seeds are fixed, so every trial sees the same draws, and the margin bench runs with its own defaults.
+
+A trial takes 19 runs: the current bench at the six corners and at fs, 85 C, 1.3 V (with tail=1, and probe=1 at tt and ss_cold), the detector bench on the 43.3 MHz carrier and the comparator bench at tt and ss_cold, and the 8 samples of the margin bench. A trial with a failed run is told to Optuna as failed, and the run joins failed.jsonl with its tag. A proxy sample whose figures are missing or garbled, or whose printed margins disagree with the tool's, fails its trial in the same way and joins the list with its tag. The refined design keeps the first cut's predicted gm and ID, which the refinement does not recompute. `--yield-samples` sets the proxy's count, and 0 leaves the proxy out, which only the tests that need a cheap run use.
 
 | Budget | make resize (CI budgets) | Full |
 |---|---|---|
 | exploration points | 4 | 20 |
 | trials for each family | 2 | 12 |
 | trials asked at once | 4 | 4 |
+| proxy samples for each trial | 8 | 8 |
 
 | Output | Contents |
 |---|---|
@@ -298,8 +314,9 @@ A trial takes 11 runs: the current bench at the six corners and at fs, 85 C, 1.3
 | build/sizer/refined_design.json | the refined design, whose written_by names `wurx resize` and the start point's design file |
 | build/sizer/refine/ | one folder for each trial, with its design, netlists and runs |
 
-The output of one `make resize` in the working tree of the refinement's commit (build/sizer/, 714 s with 8 workers, 432 s of it in `wurx resize` and the rest in installing the venv again and rebuilding the gm/ID tables) was:
+The output of one `make resize` in the working tree of the yield proxy's commit (build/sizer/, 1694 s with 8 workers and 9,166 s of CPU, on a machine that was also running a sign-off; the gm/ID tables were built already) is below. The proxy held every trial feasible and changed no family's choice from the run before it was added.
 
+    * first cut of 55 groups in 44.3 s, build/sizer/first_cut.json
     point     W     L  bias  load pF  idd nA shift mV  offset band mV delay us   least  binding row
         0  1.18  0.79  0.36    0.333   119.1    11.29   -5.06 to 4.81     4.43   0.129  detector_shift
         1  2.44  1.08  1.21   0.0307   350.1    11.04   -3.26 to 2.71     4.36   0.104  detector_shift  clamped
@@ -318,15 +335,72 @@ The output of one `make resize` in the working tree of the refinement's commit (
     comparator pfet  W 2.32    L 20      trial 0 of 2, 0 failed, 0 infeasible, least margin 0.2229 (tt detector_shift)
     nbias            W 4.2127  L 6.4004  trial 2 of 2, 0 failed, 0 infeasible, least margin 0.2241 (tt detector_shift)
     reference pfet   W 6.838   L 8.8893  trial 0 of 2, 0 failed, 0 infeasible, least margin 0.2241 (tt detector_shift)
-    * refined design build/sizer/refined_design.json from point 1, rows at tt and ss_cold, current at ff_hot, fs_hot (fs_hot: fs, 1.3 V, 85 C), headroom at every corner of the specification, schematic, OUT load 1pF, detector at 43.3 MHz
+    * refined design build/sizer/refined_design.json from point 1, rows at tt and ss_cold, current at ff_hot, fs_hot (fs_hot: fs, 1.3 V, 85 C), headroom at every corner of the specification, yield proxy at ss_1v0 over 8 samples (seeds 1000 to 1007), mean less 3 sigma of the smaller margin above 0 mV, schematic, OUT load 1pF, detector at 43.3 MHz
     row                       value at tt          limit   margin
     supply_current              0.3404 uA    at most 1.5   0.7731
     detector_shift               12.24 mV    at least 10   0.2241
     comparator_offset    -3.21 to 2.71 mV        -6 to 6   0.4654
     comparator_delay             4.615 us     at most 20   0.7692
+    yield proxy at ss_1v0: smaller margin mean 5.585 mV, sigma 1.062 mV, mean less 3 sigma 2.399 mV over 8 samples, 8 decided
     misses: none
     * failed runs: none, in build/sizer/failed.jsonl; trials in build/sizer/refine.db
-    resize: 432 s with 8 workers
+    resize: 1694 s with 8 workers
+
+### Yield
+
+`wurx yield` measures the decision margins of the slice over mismatch samples at one corner. Sample k is one ngspice run of benches/margin.sp with the seed BASE + k (BASE is 1000 unless `--seed` gives another) and the corner's `_mm` section of the kit, so the models are parsed again in every run and every run draws its mismatch anew. The bench holds wurx_reference, wurx_detector and wurx_comparator wired as the slice and prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| gap_mv | rest gap REF minus DET, averaged over whole carrier cycles |
+| diff_shift_mv | DET minus REF at the end of a 60 mV burst, less its rest value |
+| trip_up_mv, trip_down_mv | the comparator's upper and lower trip points, INP minus INN |
+| margin_one_mv | diff_shift_mv - gap_mv - trip_up_mv |
+| margin_zero_mv | gap_mv + trip_down_mv |
+| decided | 1 when both margins are above zero, else 0 |
+
+The bench places the reference, the comparator and the detector in the order of benches/comparator.sp, so one seed draws the same mismatch in both decks, and it keeps 1 pF on OUT. Mismatch is drawn device by device in the order of the netlists, and Magic's extracted netlists list their devices in another order than the schematic ones, so one seed draws another slice on each. After the operating point one transient holds the slice at rest for 10 us and then runs a burst of peak amp (60 mV) on the pattern's scaled carrier of 1.353125 MHz (43.3 MHz / 32), an analytic sine gated by a PWL envelope, with reltol 2e-4 and a maximum step of a tenth of a carrier period (74 ns) over the whole run. gap_mv is REF minus DET averaged over the 8 carrier periods before the burst, and diff_shift_mv is DET minus REF averaged over 8 periods centred 50 us into the burst (the middle of a 100 us bit), less its rest value. DET settles in the burst with a time constant near 5 us, so 50 us is ten of them.
+
+The trip points come from two more transients of the same run, without the carrier, in which INP is DET plus a ramped level while INN stays on REF, so the comparator keeps its load on both nodes. A coarse ramp at 20 V/s over plus and minus 15 mV of INP minus INN, up from the settled low state and back down, finds both trip points to within about 0.4 mV, and a fine ramp at 1 V/s from 1.5 mV below the coarse lower trip point to 1.5 mV above the coarse upper one and back reads INP minus INN where OUT crosses VDD/2. The ramps are solved with gear integration and reltol 1e-3, as benches/comparator.sp solves its sweeps, and the sources are changed with `alter`, because a `reset` would load the models again. A trip point outside the coarse span leaves a measure without its edge, which fails the run. At tt with seed 1 on the schematic the fine ramps read -0.226 and -2.301 mV against -0.275 and -2.275 mV from the stepped sweeps of benches/comparator.sp at the same seed (tests/test_margin_bench.py, build/tests/margin_bench/).
+
+The tool forms both margins and decided again from the first four figures and holds the printed ones to them, the margins within 1e-3 mV and decided exactly. A sample passes when it is decided. A sample fails with a tag when its run fails (the tag read from its log, as under Runs and the failed list), when a figure is missing or garbled (no_output_port) or when the printed margins or decision disagree (margin_disagrees). A failed sample never counts as a pass, so the yield is the decided samples over all samples.
+
+    make yield
+    .venv/bin/wurx yield --samples 40 --corner ss_1v0
+    .venv/bin/wurx yield --samples 40 --seed 2000 --cell build/extracted/wurx_comparator.spice --cell build/extracted/wurx_reference.spice --cell build/extracted/wurx_detector.spice --folder build/yield_extracted
+
+`make yield` runs 500 samples at ss_1v0 on the netlists that `make extracted` writes into build/extracted/ with `signoff extract`, the netlists that sign-off simulates, and `make yield SAMPLES=40` is the run of CI. Without `--cell` the command simulates the schematic netlists of build/netlist/. `--set NAME=VALUE` overrides a parameter of the bench, `--deck` runs another bench that prints the same figures, and `--workers` sets the runs at once (default the cores, one ngspice thread each).
+
+The command prints the seeds used, a progress line as each run ends, the yield with its 95 % Wilson interval (z = 1.959964), the mean and sample sigma of each margin over the samples that were judged, the five samples with the least smaller margin with their seeds and run folders (the lower seed first on a tie), and the failed runs by tag.
+
+| Output | Contents |
+|---|---|
+| build/yield/samples.jsonl | one line per sample: index, seed, figures, both margins, decided, tag and run folder |
+| build/yield/summary.json | the deck, corner, seeds, parameters and netlists, and every statistic printed |
+| build/yield/margins.png | a histogram of both margins, with zero marked |
+| build/yield/failed.jsonl | one line per failed sample with its tag, written when one fails |
+| build/yield/runs/INDEX_SEED/ | the run folder of each sample |
+
+The exit status is 0 when the yield is at least `--bar` (default 0.95). Below the bar it is 0 only when signoff/pending holds the row project:yield:CORNER, which lists the miss, and 1 otherwise. A listed row with the yield at or above the bar also gives 1, because a row under which nothing fails must be removed. A missing pending list fails before any run.
+
+The tests run the command on tests/cases/margin_standin.sp, a behavioural deck without transistors that draws the figures from the seed and can print a garbled line, leave out a figure, disagree or fail.
+
+The proxy of the committed design on the extracted cells, 40 samples at each corner of the specification with seeds 1000 to 1039, 60 mV peak, is given below (`wurx yield --samples 40 --corner CORNER --workers 6` with the three netlists of build/extracted/, 2026-12-26; ss_1v0 in build/yield_ss_1v0_x/, the others in build/yield_corners/CORNER/). Margins, gap and shift are the mean over the samples with the sample sigma in parentheses, and the trip points are means.
+
+| Corner | Decided | Yield | 95 % interval | margin_one_mv | margin_zero_mv | gap_mv | diff_shift_mv | trip_up_mv | trip_down_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 40 of 40 | 1.000 | 0.912 to 1.000 | 5.59 (2.20) | 9.12 (2.12) | 10.03 (2.13) | 16.84 | 1.22 | -0.91 |
+| ss_1v0 | 40 of 40 | 1.000 | 0.912 to 1.000 | 5.71 (2.16) | 9.04 (2.08) | 10.02 (2.08) | 16.89 | 1.16 | -0.98 |
+| ss_cold | 40 of 40 | 1.000 | 0.912 to 1.000 | 11.04 (2.19) | 6.87 (2.12) | 8.07 (2.08) | 20.06 | 0.95 | -1.20 |
+| ff_hot | 25 of 40 | 0.625 | 0.470 to 0.758 | 0.86 (2.08) | 10.72 (2.06) | 11.50 (2.07) | 13.83 | 1.47 | -0.78 |
+| sf | 40 of 40 | 1.000 | 0.912 to 1.000 | 5.65 (2.14) | 9.07 (2.06) | 10.00 (2.06) | 16.86 | 1.22 | -0.93 |
+| fs | 40 of 40 | 1.000 | 0.912 to 1.000 | 5.67 (2.19) | 9.05 (2.11) | 10.01 (2.12) | 16.86 | 1.18 | -0.96 |
+
+The rest gap spreads with a sigma near 2.1 mV at every corner, from the detector's own mismatch, and the comparator's offset (the mean of both trip points) with about 1.1 mV, so the '1' margin at ff_hot, 0.86 mV on average, leaves 15 of 40 samples undecided, near the 38 % that the design review (R17) estimated. signoff/pending lists it as project:yield:ff_hot. Without mismatch the proxy on the schematic gives the '1' 1.24 mV at ff_hot (gap 11.41 mV, differential shift 14.01 mV, upper trip point 1.35 mV), against the review's 0.66 mV, read at mid-bit of a 100 us burst on the 43.3 MHz carrier, and 6.17 mV at ss_1v0.
+
+`make yield` (500 samples at ss_1v0, seeds 1000 to 1499, extracted cells, build/yield/, 2026-12-26) decided 499 of 500 samples, a yield of 0.998 with a 95 % interval of 0.989 to 1.000. margin_one_mv was 5.92 mV on average with a sigma of 2.40 mV, and margin_zero_mv 8.84 mV with 2.37 mV. The one undecided sample (seed 1358) missed its '1' by 0.91 mV. The run took 2029 s of wall time with 8 workers and 11,208 s of CPU, on a machine that was also running a sign-off, and doc/yield_ss_1v0.png is its histogram as the command wrote it.
+
+One sample of the proxy took 17.5 s of CPU at ss_1v0 on the extracted cells, measured alone with ngspice on one thread, and about 20 s on the schematic netlists. The 40 samples at ss_1v0 took 903 s of CPU, 156 s of wall time with 6 workers.
 
 ### Final design
 
@@ -358,8 +432,9 @@ The machine must provide ngspice, Magic, netgen, KLayout, GNU make, patch and PD
     make test     # the same, then the pytest tests, three test files at a time
     make size     # the sizer, into build/sizer/, and the first cut into design/wurx_slice.json
     make resize   # the whole sizer again with the CI budgets, printing every binding row at tt
+    make yield    # 500 mismatch samples of the margin bench at ss_1v0 on the extracted cells
 
-The sign-off run on what was built is part of .ci/run, which also prints signoff/pending. `make help` lists every target with a line each.
+The sign-off run on what was built is part of .ci/run, which also runs `make yield SAMPLES=40` and prints signoff/pending. `make help` lists every target with a line each.
 
 The Python dependencies (numpy, scipy, optuna, jinja2, matplotlib, spicelib and pytest) are installed from PyPI into .venv, and hdl21 7.0.0 with sky130-hdl21 7.0.0 into .venv-hdl21, because the generators need their own pinned versions. Every one of them is served there, so none has a stand-in.
 
@@ -397,7 +472,7 @@ Each cell is drawn by its Magic script in layout/, and every device size comes f
 
 ### Branch currents
 
-`make check-branches` (`wurx check-branches`) runs the operating point of wurx_slice at tt with RFIN quiet and holds every device of the design file to its intended state. Each conducting device names its branch and the branch's intended current, and the currents of a branch's devices are summed and held within 10 %. Devices recorded as off must carry under 0.2 nA, and dummies under 0.01 nA. A device that is in the netlist but not in the design file, or the other way round, fails. The check runs at a gmin of 1e-12 S, because sign-off's 1e-10 S adds about 0.1 nA per volt on every junction, a tenth of the smallest branch. It prints one line for each branch and each off device or dummy, and exits with 1 when any fails.
+`make check-branches` (`wurx check-branches`) runs the operating point of wurx_slice at tt with RFIN quiet and holds every device of the design file to its intended state. Each cell of the design file declares its branches and their intended currents in a table of its own, and each conducting device names its branch. The currents of a branch's devices are summed and held within 10 % of the declared current. A declared branch with no conducting device at the rest point fails, as does a device whose branch its cell does not declare, so deleting a branch's only device fails the check instead of dropping the branch from the report. Devices recorded as off must carry under 0.2 nA, and dummies under 0.01 nA. A device that is in the netlist but not in the design file, or the other way round, fails. The check runs at a gmin of 1e-12 S, because sign-off's 1e-10 S adds about 0.1 nA per volt on every junction, a tenth of the smallest branch. It prints one line for each branch and each off device or dummy, and exits with 1 when any fails.
 
 The check also holds ID and gm of every conducting device within 10 % of the prediction that the design file records for it, reading gm from `@m...[gm]`, and prints one line for each device with both figures. A conducting device without a prediction fails, as does one missing from the operating point, and a second summary line counts the devices. In the run of tests/test_predictions.py (build/tests/predictions/) every one of the 145 conducting devices passed at tt, with ID between -6.9 and +3.7 % and gm between -6.9 and +3.4 % of its prediction.
 
