@@ -1,10 +1,10 @@
 wurx_comparator testbench: trip points, hysteresis, offset and delay into the rated load, around the REF of wurx_detector
 .param vdd=1.2 vcm=0 ibias=0 cload=1p
-.param mode=0 rest=-60m approach=1u first=-60m step=1m hold=200u levels=120 max_step=20u
-.param fine_approach=2m fine_step=50u fine_hold=500u fine_levels=80 fine_max_step=50u
-.param fine_rest_margin=5m fine_start_margin=2.5m
-.param ramp_low=-10m ramp_high=10m ramp_rate=1 ramp_margin=4m
-.param low=0 high=0 t_settle=50u t_edge=100u overdrive=10m
+.param coarse_low=-60m coarse_high=60m coarse_rate=50 coarse_max_step=20u
+.param ramp_rate=2 ramp_margin=2m ramp_max_step=20u
+.param fine_approach=2m fine_step=50u fine_hold=500u fine_levels=20 fine_max_step=50u
+.param fine_rest_margin=5m fine_start_margin=0.5m
+.param t_settle=10u t_edge=100u overdrive=10m
 
 .options method=gear
 
@@ -28,16 +28,9 @@ ECM cm fixed ref 0 {vcm > 0 ? 0 : 1}
 * the reference also has a zero-current state
 .nodeset v(nbias)=0.3 v(vb)=0.55 v(det)=0.22 v(ref)=0.23
 
-* differential input: mode 0 is a stepped sweep up and back down, mode 1 a triangular ramp,
-* mode 2 a level that the pulse below lifts for t_edge
-BVIN base 0 v = {mode} < 0.5
-+ ? (time < {approach} ? {rest} + ({first} - {rest})*time/{approach}
-+    : {first} + {step}*({levels} - abs(floor((time - {approach})/{hold}) - {levels})))
-+ : ({mode} < 1.5
-+    ? (time < ({ramp_high} - {ramp_low})/{ramp_rate} ? {ramp_low} + {ramp_rate}*time
-+       : 2*{ramp_high} - {ramp_low} - {ramp_rate}*time)
-+    : {low})
-VSTEP vin base pulse(0 {high - low} {t_settle} 1n 1n {t_edge} 1)
+* differential input, a PWL source that the control section alters for each sweep, because a reset would
+* load the models again
+VVIN vin 0 pwl(0 0 1 0)
 EINP inp cm vin 0 0.5
 EINN inn cm vin 0 -0.5
 
@@ -51,10 +44,11 @@ XDET vdd 0 rfin vb nbias det ref wurx_detector
 VRF rfin 0 0
 
 * sweep values for the control section
-.csparam approach={approach} first={first} step={step} hold={hold} levels={levels} max_step={max_step}
+.csparam coarse_low={coarse_low} coarse_high={coarse_high} coarse_rate={coarse_rate} coarse_max_step={coarse_max_step}
+.csparam ramp_rate={ramp_rate} ramp_margin={ramp_margin} ramp_max_step={ramp_max_step}
 .csparam fine_approach={fine_approach} fine_step={fine_step} fine_hold={fine_hold} fine_levels={fine_levels}
 .csparam fine_max_step={fine_max_step} fine_rest_margin={fine_rest_margin} fine_start_margin={fine_start_margin}
-.csparam ramp_rate={ramp_rate} ramp_margin={ramp_margin} t_settle={t_settle} t_edge={t_edge} overdrive={overdrive}
+.csparam t_settle={t_settle} t_edge={t_edge} overdrive={overdrive}
 
 .control
 set noaskquit
@@ -66,72 +60,29 @@ let cm_op = v(cm)
 set bias = "$&bias_na"
 set common = "$&cm_op"
 
-* reset evaluates the .csparam vectors again, so the coarse ones are read only before the first
-* alterparam.
-
-* coarse sweep, up and back down
-* a crossing time is only known to within the largest step, so it is moved on by one step before
-* the level is found, and a level that switched within that step of its end counts as the next.
-let coarse_stop = approach + hold*(2*levels + 1)
-tran 1u $&coarse_stop 0 $&max_step
+* coarse ramp over the whole input range, up from the settled low state and back down
+* it reads each trip point late by the ramp's rate times the comparator's delay, at most about a millivolt,
+* and only places the slow ramp.
+let top = (coarse_high - coarse_low)/coarse_rate
+let coarse_stop = 2*top
+alter @vvin[pwl] = [ 0 $&coarse_low $&top $&coarse_high $&coarse_stop $&coarse_low ]
+tran 1u $&coarse_stop 0 $&coarse_max_step
 meas tran t_up when v(out)=v(half) rise=1
 meas tran t_down when v(out)=v(half) fall=1
 meas tran cm_high max v(cm)
 meas tran cm_low min v(cm)
+meas tran coarse_up find v(vin) at=t_up
+meas tran coarse_down find v(vin) at=t_down
 let drift = 1000*max(cm_high - $common, $common - cm_low)
 set cm_drift = "$&drift"
-let level_up = first + step*(levels - abs(floor((t_up - approach + max_step)/hold) - levels))
-let level_down = first + step*(levels - abs(floor((t_down - approach + max_step)/hold) - levels))
-set coarse_up = "$&level_up"
-set coarse_down = "$&level_down"
-
-* fine sweep up from the settled low state
-* a level is read at its end, so the trip lies half a level below the one that switched.
-let rest_level = $coarse_down - fine_rest_margin
-let first_level = $coarse_up - fine_start_margin
-let fine_stop = fine_approach + fine_hold*(fine_levels + 1)
-set fine_stop = "$&fine_stop"
-alterparam rest = $&rest_level
-alterparam approach = $&fine_approach
-set fine_first = "$&first_level"
-alterparam first = $&first_level
-alterparam step = $&fine_step
-alterparam hold = $&fine_hold
-alterparam levels = $&fine_levels
-reset
-tran 2u $fine_stop 0 $&fine_max_step
-meas tran t_up when v(out)=v(half) rise=1
-if t_up < fine_approach
-  echo "Error: the fine upward sweep switched during its approach"
-end
-let trip = 1000*($fine_first + fine_step*floor((t_up - fine_approach + fine_max_step)/fine_hold) - fine_step/2)
-set trip_up = "$&trip"
-
-* fine sweep down from the settled high state
-let rest_level = $coarse_up + fine_rest_margin
-let first_level = $coarse_down + fine_start_margin
-alterparam rest = $&rest_level
-set fine_first = "$&first_level"
-alterparam first = $&first_level
-alterparam step = -$&fine_step
-reset
-tran 2u $fine_stop 0 $&fine_max_step
-meas tran t_down when v(out)=v(half) fall=1
-if t_down < fine_approach
-  echo "Error: the fine downward sweep switched during its approach"
-end
-let trip = 1000*($fine_first - fine_step*floor((t_down - fine_approach + fine_max_step)/fine_hold) + fine_step/2)
-set trip_down = "$&trip"
 
 * slow triangular ramp past both trip points
-let ramp_from = $trip_down/1000 - ramp_margin
-let ramp_to = $trip_up/1000 + ramp_margin
-let ramp_stop = 2*(ramp_to - ramp_from)/ramp_rate
-alterparam mode = 1
-alterparam ramp_low = $&ramp_from
-alterparam ramp_high = $&ramp_to
-reset
-tran 2u $&ramp_stop 0 20u
+let ramp_from = coarse_down - ramp_margin
+let ramp_to = coarse_up + ramp_margin
+let top = (ramp_to - ramp_from)/ramp_rate
+let ramp_stop = 2*top
+alter @vvin[pwl] = [ 0 $&ramp_from $&top $&ramp_to $&ramp_stop $&ramp_from ]
+tran 2u $&ramp_stop 0 $&ramp_max_step
 meas tran t_up when v(out)=v(half) rise=1
 meas tran t_down when v(out)=v(half) fall=1
 meas tran ramp_up find v(vin) at=t_up
@@ -140,15 +91,71 @@ let ramp_offset = 500*(ramp_up + ramp_down)
 let ramp_width = 1000*(ramp_up - ramp_down)
 set offset_ramp = "$&ramp_offset"
 set hysteresis_ramp = "$&ramp_width"
+set ramp_up = "$&ramp_up"
+set ramp_down = "$&ramp_down"
 
-* overdriven step up and back down
+* fine sweeps in steps held for fine_hold each, up from the settled low state just below the ramp's upper
+* trip point and down from the settled high state just above its lower one
+* a level is read at its end, so the trip lies half a level below the one that switched, and a crossing time
+* is only known to within the largest step, so it is moved on by one step before the level is found.
+let fine_stop = fine_approach + fine_hold*(fine_levels + 1)
+let up_rest = $ramp_down - fine_rest_margin
+let up_first = $ramp_up - fine_start_margin
+let down_rest = $ramp_up + fine_rest_margin
+let down_first = $ramp_down + fine_start_margin
+set fine_stop = "$&fine_stop"
+set up_rest = "$&up_rest"
+set up_first = "$&up_first"
+set down_rest = "$&down_rest"
+set down_first = "$&down_first"
+set directions = ( 1 -1 )
+foreach direction $directions
+  if $direction > 0
+    set rest = $up_rest
+    set first = $up_first
+  else
+    set rest = $down_rest
+    set first = $down_first
+  end
+  set points = ( 0 $rest $&fine_approach $first )
+  let level = 0
+  while level < fine_levels
+    let edge = fine_approach + (level + 1)*fine_hold
+    let next = edge + 1n
+    let before = $first + $direction*level*fine_step
+    let after = $first + $direction*(level + 1)*fine_step
+    set points = ( $points $&edge $&before $&next $&after )
+    let level = level + 1
+  end
+  let last = $first + $direction*fine_levels*fine_step
+  set points = ( $points $fine_stop $&last )
+  alter @vvin[pwl] = [ $points ]
+  tran 2u $fine_stop 0 $&fine_max_step
+  if $direction > 0
+    meas tran t_up when v(out)=v(half) rise=1
+    if t_up < fine_approach
+      echo "Error: the fine upward sweep switched during its approach"
+    end
+    let trip = 1000*($first + fine_step*floor((t_up - fine_approach + fine_max_step)/fine_hold) - fine_step/2)
+    set trip_up = "$&trip"
+  else
+    meas tran t_down when v(out)=v(half) fall=1
+    if t_down < fine_approach
+      echo "Error: the fine downward sweep switched during its approach"
+    end
+    let trip = 1000*($first - fine_step*floor((t_down - fine_approach + fine_max_step)/fine_hold) + fine_step/2)
+    set trip_down = "$&trip"
+  end
+end
+
+* overdriven step up from the settled low state and back down
 let low_level = $trip_down/1000 - overdrive
 let high_level = $trip_up/1000 + overdrive
 let step_stop = t_settle + 2*t_edge
-alterparam mode = 2
-alterparam low = $&low_level
-alterparam high = $&high_level
-reset
+let rise_to = t_settle + 1n
+let fall_from = rise_to + t_edge
+let fall_to = fall_from + 1n
+alter @vvin[pwl] = [ 0 $&low_level $&t_settle $&low_level $&rise_to $&high_level $&fall_from $&high_level $&fall_to $&low_level $&step_stop $&low_level ]
 tran 10n $&step_stop 0 200n
 meas tran t_rise when v(out)=v(half) rise=1
 meas tran t_fall when v(out)=v(half) fall=1

@@ -135,7 +135,7 @@ Review of the changed plan
      - At rest some devices carry picoamperes (a switch that is off, the output inverters) and dummies none, so a relative 10 % check of every device cannot pass.
      - medium
      - The design file records each device's rest state (conducting, off or dummy) and each conducting device's branch and intended branch current. Branches are held within 10 %, off devices under 0.2 nA and dummies under 0.01 nA.
-     - ``make check-branches`` and tests/test_branches.py, with a branch just past 10 % high and low, an off device and a dummy just over their bounds, and a device missing from either side. ``make check-branches`` also holds ID and gm of each of the 145 conducting devices within 10 % of the prediction that ``wurx predict`` wrote from the gm/ID tables, and tests/test_predictions.py runs that proof (every device passed at tt).
+     - ``make check-branches`` and tests/test_branches.py, with a branch just past 10 % high and low, an off device and a dummy just over their bounds, and a device missing from either side. Each cell declares its branches in the design file, so a declared branch with no conducting device fails on its own line (test_slice_without_its_ref_pull_up_fails_that_branch, which deletes XUR). ``make check-branches`` also holds ID and gm of each of the 145 conducting devices within 10 % of the prediction that ``wurx predict`` wrote from the gm/ID tables, and tests/test_predictions.py runs that proof (every device passed at tt).
 
 Findings of the comparator work
 -------------------------------
@@ -272,7 +272,7 @@ Findings of the first cut of the reference and detector
      - With gmin at 1e-10 S the transient at tt and sf, 1.0 V, -40 C settles away from the operating point (DET at 0.115 V against 0.164 V), because about 0.15 nA leaves each node of the megohm gate-bias chains. With a gmin of 1e-12 S both agree within 0.5 mV.
      - medium
      - The slice's transient benches (line step, pattern, recovery) must check their settled DET against the operating point.
-     - benches/recovery.sp prints DET at the operating point and settled before the burst, and voids the run when they differ by more than 2 mV. They agreed within 3 uV at every corner on the extracted cells. The comparator bench prints cm_drift_mv, REF's largest departure from its operating point over the coarse sweep, at most 0.07 mV on the extracted cells. benches/detector.sp prints DET at the operating point beside DET at the end of a 500 us quiet run and takes each shift less the quiet run's change, and on the extracted cells both agree within 0.02 mV at every corner. In a plain deck at ss_cold in which gmin stepping failed and source stepping found the operating point, the quiet transient fell from 164.3 to 105.1 mV, so a bench must check its own settling. The line step and pattern benches are not built yet (project:bench:line_step, project:bench:pattern).
+     - benches/recovery.sp prints DET at the operating point and settled before the burst, and voids the run when they differ by more than 2 mV. They agreed within 3 uV at every corner on the extracted cells. The comparator bench prints cm_drift_mv, REF's largest departure from its operating point over the coarse search, at most 0.07 mV on the extracted cells with the earlier stepped coarse sweep. benches/detector.sp prints DET at the operating point beside DET at the end of a 500 us quiet run and takes each shift less the quiet run's change, and on the extracted cells both agree within 0.02 mV at every corner. In a plain deck at ss_cold in which gmin stepping failed and source stepping found the operating point, the quiet transient fell from 164.3 to 105.1 mV, so a bench must check its own settling. The line step and pattern benches are not built yet (project:bench:line_step, project:bench:pattern).
 
 Findings of the detector layout
 -------------------------------

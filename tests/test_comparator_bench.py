@@ -70,14 +70,28 @@ def test_edge_past_the_step_window_fails(run_folder, settings):
         standin(run_folder, **settings)
 
 
-@pytest.mark.parametrize("settings", [dict(hold="150u"), dict(fine_step="40u", fine_hold="400u"),
+@pytest.mark.parametrize("settings", [dict(coarse_rate="30"), dict(ramp_rate="2", ramp_margin="3m"),
+                                      dict(fine_step="40u", fine_hold="400u", fine_levels="30"),
                                       dict(t_settle="80u", t_edge="120u")],
-                         ids=["coarse_hold", "fine_sweep", "step_timing"])
+                         ids=["coarse_rate", "slow_ramp", "fine_sweep", "step_timing"])
 def test_sweep_override_keeps_the_figures(run_folder, settings):
     values = spice.run_deck(DECK, spice.corner("tt"), run_folder, STANDINS, settings)
     assert values["trip_up_mv"] == pytest.approx(1.23, abs=0.03)
     assert values["trip_down_mv"] == pytest.approx(-0.61, abs=0.03)
     assert values["delay_us"] == pytest.approx(7, rel=0.01)
+
+
+@pytest.mark.parametrize("margin", ["-0.3m", "-1m"])
+def test_fine_sweep_that_starts_past_the_trip_fails(run_folder, margin):
+    # the fine sweeps start past the trip points that the slow ramp found, so they switch in their approach
+    with pytest.raises(measure.MeasureError, match="switched during its approach"):
+        spice.run_deck(DECK, spice.corner("tt"), run_folder, STANDINS, {"fine_start_margin": margin})
+
+
+def test_fine_sweep_just_inside_its_start_keeps_the_figures(run_folder):
+    values = spice.run_deck(DECK, spice.corner("tt"), run_folder, STANDINS, {"fine_start_margin": "0.1m"})
+    assert values["trip_up_mv"] == pytest.approx(1.23, abs=0.03)
+    assert values["trip_down_mv"] == pytest.approx(-0.61, abs=0.03)
 
 
 def test_trip_outside_the_sweep_fails(run_folder):
@@ -124,7 +138,8 @@ def test_set_common_mode_replaces_ref(run_folder, vcm):
 
 @pytest.mark.parametrize("shift", ["3m", "-3m"])
 def test_inputs_follow_ref_through_the_sweep(run_folder, shift):
-    values = standin(run_folder, ref_shift=shift)
+    # REF moves 1 ms into the coarse ramp, which is where the bench reads the drift
+    values = standin(run_folder, ref_shift=shift, shift_at="1m")
     assert values["cm_v"] == pytest.approx(0.242, abs=1e-6)
     assert values["cm_drift_mv"] == pytest.approx(3, abs=0.01)
     assert values["trip_up_mv"] == pytest.approx(1.23, abs=0.03)

@@ -24,7 +24,9 @@ Only `nfet_01v8_lvt` and `pfet_01v8_lvt` are used as transistors. Every ratio is
 
 The bias diode of 8 pfet units sets a unit current of 3.125 nA. The tail carries 32 units, the mirror load has 16 fingers a side, and the second stage is 2 units into a short nfet (W = 4.8 um, L = 1.2 um) whose small gate keeps the first-stage output fast. The hysteresis current, one third of a unit, is sunk from the side of the first stage that holds the present state, through a sink of its own on each side. The pair's body is on VDD, which keeps the pair out of triode with its inputs at 0.15 V at the fast corners while leaving at least 5 Ut across the tail with its inputs at 0.3 V at ss_cold, as the schematic tests in tests/test_comparator_proofs.py check.
 
-The figures below are those of the extracted comparator, reference and detector in a `signoff run --only spec` of the comparator rows (2026-12-25). The comparator is biased by wurx_reference, and its inputs are placed by controlled sources around the REF of a wurx_detector at rest, which the comparator does not load. The detector is placed after the comparator in the bench, so each seed draws the same comparator mismatch as the earlier bench with its inputs at 0.3 V.
+benches/comparator.sp finds the trip points in four transients of one run, each from the settled state on one side of the window, because ngspice's .dc continuation lands on the unstable middle branch inside it. A coarse ramp at 50 V/s over plus and minus 60 mV places a slow ramp at 1 V/s that starts 2 mV outside each coarse trip point, and the slow ramp gives offset_ramp_mv and hysteresis_ramp_mv. Fine stepped sweeps of 20 levels of 50 uV, each held 500 us, start 0.5 mV inside each trip point of the slow ramp and give trip_up_mv and trip_down_mv, read half a level below the level that switched. A step of 10 mV beyond each trip point then gives both delays. The input is a PWL source that the control section alters between transients, because a reset would load the models again. A fine sweep that switches during its approach fails the run. Until this landing the coarse search was a stepped sweep of 120 levels of 1 mV held 200 us each, and the fine sweeps held 80 levels; with the present sweeps one run at tt with seed 3 on the extracted cells took 25.0 s of CPU against 39.8 s before, each measured alone with ngspice on one thread, with trip points within 0.02 mV and delays within 0.06 us of the earlier run at the same seed.
+
+The figures below are those of the extracted comparator, reference and detector in a `signoff run --only spec` of the comparator rows (2026-12-25), made with the earlier sweeps. The comparator is biased by wurx_reference, and its inputs are placed by controlled sources around the REF of a wurx_detector at rest, which the comparator does not load. The detector is placed after the comparator in the bench, so each seed draws the same comparator mismatch as the earlier bench with its inputs at 0.3 V.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -43,7 +45,7 @@ The figures below are those of the extracted comparator, reference and detector 
 | sf | 0.222 | 0.03 | 2.10 | 10.20 | 6.64 | 23.3 |
 | fs | 0.237 | 0.00 | 2.05 | 6.75 | 6.67 | 24.7 |
 
-With the inputs at 0.3 V the rising delay at ss_cold was 14.95 us, because the lower common mode of the slice leaves more voltage across the tail. The bench prints cm_v, the common mode at the operating point, and cm_drift_mv, its largest departure from it during the coarse sweep, which stayed under 0.07 mV in every run. A positive vcm places the common mode at that level instead, as the tests do at 0.15 V.
+With the inputs at 0.3 V the rising delay at ss_cold was 14.95 us, because the lower common mode of the slice leaves more voltage across the tail. The bench prints cm_v, the common mode at the operating point, and cm_drift_mv, its largest departure from it during the coarse search, which stayed under 0.07 mV in every run of the earlier sweeps. A positive vcm places the common mode at that level instead, as the tests do at 0.15 V.
 
 ### Hysteresis band
 
@@ -361,7 +363,7 @@ The output of one `make resize` in the working tree of the yield proxy's commit 
 
 The bench places the reference, the comparator and the detector in the order of benches/comparator.sp, so one seed draws the same mismatch in both decks, and it keeps 1 pF on OUT. Mismatch is drawn device by device in the order of the netlists, and Magic's extracted netlists list their devices in another order than the schematic ones, so one seed draws another slice on each. After the operating point one transient holds the slice at rest for 10 us and then runs a burst of peak amp (60 mV) on the pattern's scaled carrier of 1.353125 MHz (43.3 MHz / 32), an analytic sine gated by a PWL envelope, with reltol 2e-4 and a maximum step of a tenth of a carrier period (74 ns) over the whole run. gap_mv is REF minus DET averaged over the 8 carrier periods before the burst, and diff_shift_mv is DET minus REF averaged over 8 periods centred 50 us into the burst (the middle of a 100 us bit), less its rest value. DET settles in the burst with a time constant near 5 us, so 50 us is ten of them.
 
-The trip points come from two more transients of the same run, without the carrier, in which INP is DET plus a ramped level while INN stays on REF, so the comparator keeps its load on both nodes. A coarse ramp at 20 V/s over plus and minus 15 mV of INP minus INN, up from the settled low state and back down, finds both trip points to within about 0.4 mV, and a fine ramp at 1 V/s from 1.5 mV below the coarse lower trip point to 1.5 mV above the coarse upper one and back reads INP minus INN where OUT crosses VDD/2. The ramps are solved with gear integration and reltol 1e-3, as benches/comparator.sp solves its sweeps, and the sources are changed with `alter`, because a `reset` would load the models again. A trip point outside the coarse span leaves a measure without its edge, which fails the run. At tt with seed 1 on the schematic the fine ramps read -0.226 and -2.301 mV against -0.275 and -2.275 mV from the stepped sweeps of benches/comparator.sp at the same seed (tests/test_margin_bench.py, build/tests/margin_bench/).
+The trip points come from two more transients of the same run, without the carrier, in which INP is DET plus a ramped level while INN stays on REF, so the comparator keeps its load on both nodes. A coarse ramp at 20 V/s over plus and minus 15 mV of INP minus INN, up from the settled low state and back down, finds both trip points to within about 0.4 mV, and a fine ramp at 1 V/s from 1.5 mV below the coarse lower trip point to 1.5 mV above the coarse upper one and back reads INP minus INN where OUT crosses VDD/2. The ramps are solved with gear integration and reltol 1e-3, as benches/comparator.sp solves its sweeps, and the sources are changed with `alter`, because a `reset` would load the models again. A trip point outside the coarse span leaves a measure without its edge, which fails the run. At tt with seed 1 on the schematic the fine ramps read -0.226 and -2.301 mV against -0.240 and -2.294 mV from the stepped sweeps of benches/comparator.sp at the same seed (tests/test_margin_bench.py, build/tests/margin_bench/).
 
 The tool forms both margins and decided again from the first four figures and holds the printed ones to them, the margins within 1e-3 mV and decided exactly. A sample passes when it is decided. A sample fails with a tag when its run fails (the tag read from its log, as under Runs and the failed list), when a figure is missing or garbled (no_output_port) or when the printed margins or decision disagree (margin_disagrees). A failed sample never counts as a pass, so the yield is the decided samples over all samples.
 
