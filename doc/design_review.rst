@@ -264,7 +264,7 @@ Findings of the first cut of the reference and detector
      - Lengths near 4 um are drawn at 4.2 um, and the VB feed at 8.4 um, which also halves the mirror's error with drain voltage.
      - The table widths and lengths of doc/gmid.rst, which keep clear of bin edges.
    * - F3
-     - Sign-off's gmin of 1e-10 S places about 0.1 nA on every junction, which seeds a collapsed core and restarts it within 437 us at every corner. With a gmin of 1e-15 S the start-up did not act again within 5 ms at ss_1v0 and ss_cold, and the rise of its node points to about 0.25 s at ss, 27 C and about a minute at ss, -40 C. A start-up that draws under 2 nA at ff, 85 C has little current to re-arm with when cold.
+     - Sign-off's gmin of 1e-10 S places about 0.1 nA on every junction, which seeds a collapsed core and restarts it within 437 us at every corner. With a gmin of 1e-15 S the start-up did not act again within 5 ms at tt, ss_1v0 and ss_cold, and the rise of its node points to about 0.25 s at ss, 27 C and about a minute at ss, -40 C. A start-up that draws under 2 nA at ff, 85 C has little current to re-arm with when cold.
      - medium
      - None yet. Three start-up variants were tried in characterisation runs outside the committed tests: a pfet pull-up, rejected without simulation because its leakage against the nfet pull-down changes about a thousand times between fs and sf at 85 C; the pull-up of 20 off nfet units against 2 pull-down units with 0.2 pF, which is kept; and the same with the capacitor cut to 3 by 3 um, which lost the start from a 1 ms ramp at ss_cold. Every ramp from 1 us to 1 ms starts the kept design at every corner, with either gmin.
      - project:case:startup_rearm, with the figures above.

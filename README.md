@@ -121,7 +121,7 @@ A strong carrier lifts DET far above its rest level, and the sinks alone dischar
 
 The copies' current enters DET and REF alike, so MD and MR carry about 20 nA instead of 25 nA. DET rises by 6 to 9 mV over the corners, and DET minus REF moves by at most 0.5 mV (at ff_hot). Every branch of the path is held by `make check-branches`, and the drop nfets are held off (under 0.2 nA) at rest.
 
-The largest RFIN level the slice takes is 0.5 V peak. After a 100 us burst at that level and 43.3 MHz, OUT falls 1.5 to 6.0 us after the burst's end on the extracted cells (see Strong-carrier recovery below), against 25.7 to 86.0 us without the path in characterisation runs on the schematic. After the burst DET undershoots its rest level by 59 to 95 mV, and 45 us after the burst DET minus REF is back within 0.5 mV of its rest value at every corner. In characterisation runs on the schematic with the same path, the shift of a 50 mV and a 60 mV burst changes by -2.9 to +3.2 %, and OUT ends every such burst in the state it has without the path. The sense threshold has not been run with mismatch.
+The largest RFIN level the slice takes is 0.5 V peak. After a 100 us burst at that level and 43.3 MHz, OUT falls 1.5 to 6.0 us after the burst's end on the extracted cells as sign-off simulates them, without the resistor's temperature coefficient (see Strong-carrier recovery below), against 25.7 to 86.0 us without the path in characterisation runs on the schematic. After the burst DET undershoots its rest level by 59 to 95 mV, and 45 us after the burst DET minus REF is back within 0.5 mV of its rest value at every corner in the same runs; with the coefficient the bias at ss_cold is lower, so OUT falls later there and DET minus REF is further from rest. In characterisation runs on the schematic with the same path, the shift of a 50 mV and a 60 mV burst changes by -2.9 to +3.2 %, and OUT ends every such burst in the state it has without the path. The sense threshold has not been run with mismatch.
 
 ### Layout
 
@@ -176,7 +176,7 @@ benches/recovery.sp wires wurx_reference, wurx_detector and wurx_comparator as t
 
 The run prints an error and no recovery_us when DET has settled more than 2 mV away from its operating point, when OUT is not high at the burst's end, or when OUT has not fallen by the end of the run. The own row strong_carrier_recovery holds recovery_us to 40 us at 0.5 V peak at every corner, which is the middle of the next bit at 10 kb/s (50 us) less a margin of 10 us. Behavioural stand-ins in tests/cases/recovery_standin.spice hold the measure in tests/test_recovery_bench.py.
 
-The figures below come from `signoff sim` of the recovery bench on the extracted cells (2026-12-25). One run takes about 4 minutes.
+The figures below come from `signoff sim` of the recovery bench on the extracted cells (2026-12-25). Like sign-off, these runs leave out the resistor's temperature coefficient (see Temperature coefficient above); with it the bias at ss_cold is lower, and ss_cold recovers later than the table's 5.95 us. One run takes about 4 minutes.
 
 | Corner | recovery_us | det_undershoot_mv | diff_after_mv |
 |---|---|---|---|
